@@ -1,0 +1,2 @@
+class BrusarError(Exception):
+    """An error that the command line prints without a traceback."""

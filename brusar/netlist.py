@@ -1,0 +1,25 @@
+from pathlib import Path
+
+import jinja2
+
+from brusar import sizes
+
+CELLS = {
+    "comparator": ["tail", "pair", "latch_n", "latch_p", "reset", "nand_n", "nand_p", "buffer_n", "buffer_p"],
+}
+
+
+def render(cell, size_table):
+    """The cell's schematic netlist, from its template and size table."""
+    devices = sizes.read(size_table, CELLS[cell])
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template(f"{cell}.spice.j2").render(**devices)
+
+
+def write(cell, root="."):
+    root = Path(root)
+    text = render(cell, root / "cells" / f"{cell}.sizes.toml")
+    out = root / "cells" / f"{cell}.spice"
+    out.write_text(text)
+    return out

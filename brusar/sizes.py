@@ -1,0 +1,52 @@
+import tomllib
+from pathlib import Path
+
+from brusar.errors import BrusarError
+
+MODELS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
+MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
+MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+
+
+class Device:
+    def __init__(self, model, w, l, fingers):
+        self.model, self.w, self.l, self.fingers = model, w, l, fingers
+
+    def __repr__(self):
+        return f"Device({self.model}, w={self.w}, l={self.l}, fingers={self.fingers})"
+
+
+def read(path, required=()):
+    """The size table of a cell: one Device for each table in the file."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BrusarError(f"{path}: size table not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BrusarError(f"{path}: not valid TOML: {error}") from None
+
+    devices = {}
+    for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise BrusarError(f"{path}: {name} must be a table of model, w, l and fingers")
+        unknown = set(entry) - {"model", "w", "l", "fingers"}
+        if unknown:
+            raise BrusarError(f"{path}: {name}.{sorted(unknown)[0]} is not a size key")
+        for key in ("model", "w", "l", "fingers"):
+            if key not in entry:
+                raise BrusarError(f"{path}: {name}.{key} is missing")
+        model, w, l, fingers = entry["model"], entry["w"], entry["l"], entry["fingers"]
+        if model not in MODELS:
+            raise BrusarError(f"{path}: {name}.model = {model!r} is not one of {sorted(MODELS)}")
+        for key, value, least in (("w", w, MINIMUM_W[model]), ("l", l, MINIMUM_L[model])):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value < least:
+                raise BrusarError(f"{path}: {name}.{key} = {value!r} must be a number of at least {least} um for {model}")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise BrusarError(f"{path}: {name}.fingers = {fingers!r} must be a whole number of at least 1")
+        devices[name] = Device(model, float(w), float(l), fingers)
+
+    for name in required:
+        if name not in devices:
+            raise BrusarError(f"{path}: the table {name} is missing")
+    return devices
