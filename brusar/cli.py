@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from brusar import netlist
+from brusar import netlist, spec, verify
 from brusar.errors import BrusarError
 
 
@@ -12,10 +12,22 @@ def main(argv=None):
     made = commands.add_parser("netlist", help="write cells/CELL.spice from its size table")
     made.add_argument("cell", choices=sorted(netlist.CELLS))
 
+    checked = commands.add_parser("verify", help="run a cell's benches over the spec's corners on its schematic")
+    checked.add_argument("cell", choices=sorted(verify.BENCHES))
+    checked.add_argument("--spec", default="specs/sar8_1v2.toml")
+    checked.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, one thread each")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
             print(netlist.write(arguments.cell))
+        elif arguments.command == "verify":
+            out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)
+            print((out / "summary.md").read_text(), end="")
+            print(f"results in {out / 'results.csv'}")
+            for bench, name, corner, seed, value, verdict in missed:
+                print(f"brusar: {bench}.{name} = {value:.4g} at {corner} {seed} misses its limit", file=sys.stderr)
+            return 1 if missed else 0
     except BrusarError as error:
         print(f"brusar: {error}", file=sys.stderr)
         return 2

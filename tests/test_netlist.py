@@ -1,0 +1,51 @@
+from pathlib import Path
+
+import pytest
+
+from brusar import netlist, sizes
+from brusar.errors import BrusarError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "cells" / "comparator.sizes.toml"
+
+
+def test_committed_schematic_is_the_rendered_one():
+    assert (ROOT / "cells" / "comparator.spice").read_text() == netlist.render("comparator", TABLE)
+
+
+def test_every_finger_is_its_own_instance():
+    text = netlist.render("comparator", TABLE)
+    pair = sizes.read(TABLE)["pair"]
+    assert sum(line.startswith("Xinp_") for line in text.splitlines()) == pair.fingers
+    assert " m=" not in text
+
+
+def copy_with(tmp_path, old, new):
+    text = TABLE.read_text()
+    assert old in text
+    changed = tmp_path / "comparator.sizes.toml"
+    changed.write_text(text.replace(old, new, 1))
+    return changed
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[pair]\nmodel = "nfet_01v8_lvt"', '[pair]\nmodel = "nokit_nfet"', "pair.model = 'nokit_nfet' is not one of"),
+    ("[pair]\nmodel = \"nfet_01v8_lvt\"\nw = 4.0", "[pair]\nmodel = \"nfet_01v8_lvt\"\nw = 0.41", "pair.w = 0.41 must be a number of at least 0.42"),
+    ("[latch_p]\nmodel = \"pfet_01v8_lvt\"\nw = 1.0\nl = 0.35", "[latch_p]\nmodel = \"pfet_01v8_lvt\"\nw = 1.0\nl = 0.34", "latch_p.l = 0.34 must be a number of at least 0.35"),
+    ("fingers = 8", "fingers = 0", "pair.fingers = 0 must be a whole number"),
+    ("fingers = 8", "fingers = 8\nwidth = 3", "pair.width is not a size key"),
+    ("[reset]\nmodel = \"pfet_01v8_lvt\"\nw = 1.0\n", "[reset]\nmodel = \"pfet_01v8_lvt\"\n", "reset.w is missing"),
+    ("[buffer_p]", "[spare]", "the table buffer_p is missing"),
+])
+def test_a_bad_size_is_named(tmp_path, old, new, message):
+    with pytest.raises(BrusarError, match="comparator.sizes.toml: " + message.replace(".", r"\.")):
+        netlist.render("comparator", copy_with(tmp_path, old, new))
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(BrusarError, match="nothing.toml: size table not found"):
+        sizes.read(tmp_path / "nothing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[pair\n")
+    with pytest.raises(BrusarError, match="garbled.toml: not valid TOML"):
+        sizes.read(garbled)

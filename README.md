@@ -1,0 +1,30 @@
+# brusar
+
+brusar sizes, lays out and verifies the blocks of sar8, a differential charge-redistribution SAR ADC on SKY130 (8 bits, 1 MS/s, 1.2 V), and of the low-voltage reference beside it. It drives batch ngspice 45 with the kit's models, writes netlists from Jinja2 templates and size tables, and draws layouts with klayout.db scripts. The chip's corners, locked limits and design targets are in specs/sar8_1v2.toml.
+
+## Set-up and use
+
+On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen, KLayout and sky130A under $PDK_ROOT), two commands do all the set-up and the work:
+
+| Command | What it does |
+|---|---|
+| `make verify` | installs the package and runs `brusar verify comparator`, the comparator's benches at tt, ss and ff on the schematic, with 40 mismatch samples for the offset |
+| `make test` | installs the package and runs the tests (pytest) |
+
+Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/, `make extract` writes the extracted netlists, and `make signoff` runs the sign-off.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sar8.toml` runs DRC, LVS, extraction and the specification's rows at the locked corners on the extracted netlists. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is still listed in signoff/pending, which .ci/run prints at its end.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| specs/ | the chip's spec file |
+| brusar/ | the package: spec reader, ngspice runner, hand equations, templates, layout scripts, benches |
+| cells/ | size tables and the netlists written from them |
+| benches/ | ngspice decks of the benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest; tests/cases holds inputs we write, tests/faults the planted faults |
+| doc/ | the design review table, the CI cost table and engineering notes |
