@@ -2,6 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from brusar import equations
 from brusar.errors import BrusarError
 from brusar.ngspice import Corner
 
@@ -41,7 +42,7 @@ class Spec:
 
     def lsb(self, vdd):
         """One LSB in volts: the differential full scale is plus and minus VREF, and VREFP follows VDD."""
-        return 2 * vdd / 2 ** self.bits
+        return equations.lsb(vdd, self.bits)
 
 
 def _get(table, key, kind, where, path):

@@ -1,0 +1,48 @@
+Design review findings
+======================
+
+The plan's design review found eleven faults, each fixed in the plan. This table names, for each finding, the test or run that covers it in this repository, or says that it is still open and which part of the work will cover it. A second review of the plan, made by reading it and not by simulation, added two cases, listed after it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Finding
+     - Covered by
+   * - 1
+     - The transfer equation scaled the input by the top-plate attenuation, and zero input is the 127/128 threshold.
+     - Open. The CDAC work (the transfer equation with Cp at 5 % of Cs against a hand calculation) and the conversion bench will cover it.
+   * - 2
+     - trnoise does not repeat under a fixed seed.
+     - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
+   * - 3
+     - CI did not fit in 60 minutes.
+     - Partly. doc/ci_cost.md holds the measured cost of every step that exists. The converter benches are not built yet.
+   * - 4
+     - A coupling budget per bit line lets DNL reach -0.8 LSB.
+     - Open. The CDAC work will cover it with the carry budget and its test.
+   * - 5
+     - The search was penalised only at the noise limit.
+     - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
+   * - 6
+     - The comparator_pair_minimum fault cannot fail the noise row.
+     - Measured (see below).
+   * - 7
+     - msb_unit_missing in one array alone gives exactly -0.5 LSB.
+     - Open. The CDAC work will cover it.
+   * - 8
+     - The best-corner patch could blind its own judge.
+     - Partly. `brusar verify` judges every row of results.csv on its own (tests/test_verify.py, with unequal values in both orders). The re-simulation of a sizing's recorded worst is open until the Optuna sizing exists.
+   * - 9
+     - The common-centroid check could never pass.
+     - Open. The CDAC work will cover it.
+   * - 10
+     - The bootstrap switch overstressed a device, and reset left the bootstrap capacitor uncharged.
+     - Open. The switches work will cover it.
+   * - 11
+     - A 4.5 um pitch leaves no room for met3 between MIM units.
+     - Open. The CDAC work will cover it.

@@ -1,0 +1,216 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import special
+
+from brusar import measure
+from brusar.measure import MeasureError
+
+VDD = 1.2
+
+
+# CROSSINGS
+
+def test_crossing_interpolates_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.2, 1.0, 1.2])
+    assert measure.crossing(t, v, 0.6, True) == pytest.approx(1.5)
+    assert measure.crossing(t, v[::-1], 0.6, False) == pytest.approx(1.5)
+
+
+def test_crossing_missing_names_the_waveform():
+    with pytest.raises(MeasureError, match="CLK: does not rise through 0.6"):
+        measure.crossing([0, 1, 2], [0, 0.5, 0.59], 0.6, True, where="CLK")
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(MeasureError, match="outp holds a value that is not a number"):
+        measure.timing([0, 1, 2], [0, 1, 1], [0, math.nan, 1], [0, 0, 0], [0, 0, 0], [0, 0, 0], VDD,
+                       [(0, 2, 2, 1)], where="outp")
+    with pytest.raises(MeasureError, match="time runs backwards"):
+        measure.crossing([0, 2, 1], [0, 1, 2], 0.5, True)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.crossing([0, 1, 2], [0, 1], 0.5, True)
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        measure.crossing([], [], 0.5, True)
+
+
+# INTEGRATION PHASE
+
+def integration_waves(floor, reset=VDD):
+    """CLK rises at 1 ns, xp and xn kick from reset to 1.5 V and fall 1 V/ns; op and on fall to floor from 1.4 ns."""
+    t = np.linspace(0, 3e-9, 3001)
+    clk = np.clip((t - 0.975e-9) / 50e-12, 0, 1) * VDD
+    kick = reset + np.clip((t - 1e-9) / 0.1e-9, 0, 1) * (1.5 - reset)
+    x = np.where(t < 1.1e-9, kick, 1.5 - (t - 1.1e-9) * 1e9)
+    output = np.where(t < 1.4e-9, VDD, np.maximum(VDD - (t - 1.4e-9) * 1e9, floor))
+    return t, clk, x, x, output, output
+
+
+def test_integration_phase_from_the_peak_to_the_latch():
+    phase = measure.integration(*integration_waves(0.0), VDD)
+    assert phase.t_clock == pytest.approx(1e-9, abs=1e-12)
+    assert phase.t_peak == pytest.approx(1.1e-9, abs=2e-12)
+    assert phase.t_take == pytest.approx(1.46e-9, abs=2e-12)
+    assert phase.t_int == pytest.approx(0.46e-9, abs=3e-12)
+    assert phase.dv == pytest.approx(0.36, abs=3e-3)
+
+
+def test_integration_needs_the_latch_to_take_over():
+    measure.integration(*integration_waves(0.949 * VDD), VDD)
+    with pytest.raises(MeasureError, match="op and on: does not fall through"):
+        measure.integration(*integration_waves(0.951 * VDD), VDD)
+
+
+def test_integration_needs_a_complete_reset():
+    measure.integration(*integration_waves(0.0, reset=0.981 * VDD), VDD)
+    with pytest.raises(MeasureError, match="reach only 97.9% of VDD before CLK rises"):
+        measure.integration(*integration_waves(0.0, reset=0.979 * VDD), VDD)
+
+
+def test_node_capacitance_from_charge_and_drop():
+    t = np.linspace(0, 1e-9, 101)
+    node = 1.2 - t * 1e9 * 0.5
+    current = np.full_like(t, 10e-6)
+    assert measure.node_capacitance(t, current, node, 0.2e-9, 0.8e-9) == pytest.approx(20e-15)
+    with pytest.raises(MeasureError, match="does not discharge"):
+        measure.node_capacitance(t, current, node[::-1], 0.2e-9, 0.8e-9)
+
+
+def test_band_density_is_the_mean_power():
+    frequency = np.logspace(3, 11, 401)
+    density = np.where(frequency < 1e8, 2e-9, 1e-9)
+    assert measure.band_density(frequency, density, 1e8, 1e9) == pytest.approx(1e-18, rel=1e-3)
+    assert measure.band_density(frequency, density, 1e3, 1e5) == pytest.approx(4e-18)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.band_density(frequency, density, 1e8, 2e11)
+
+
+# COUNTING AND FIT
+
+def test_count_ones_per_level():
+    samples = [0.0, 1.2, 1.2, 0.01, 1.19, 0.0]
+    counts = measure.count_ones(samples, [0, 1, 1, 0, 2, 2], VDD)
+    assert counts == {0: (0, 2), 1: (2, 2), 2: (1, 2)}
+
+
+def test_count_ones_rejects_an_undecided_output():
+    measure.count_ones([0.19 * VDD, 0.81 * VDD], [0, 0], VDD)
+    with pytest.raises(MeasureError, match="decision 1 is undecided"):
+        measure.count_ones([0.0, 0.21 * VDD], [0, 0], VDD)
+    with pytest.raises(MeasureError, match="decision 0 is undecided"):
+        measure.count_ones([0.79 * VDD, 0.0], [0, 0], VDD)
+
+
+def test_count_ones_rejects_missing_or_garbled_samples():
+    with pytest.raises(MeasureError, match="3 samples of OUTP for 2 decisions"):
+        measure.count_ones([0, 0, 0], [0, 1], VDD)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.count_ones([0, math.nan], [0, 1], VDD)
+
+
+def expected_counts(levels, mu, sigma, total):
+    return [round(total * special.ndtr((x - mu) / sigma)) for x in levels]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_recovers_mu_and_sigma_in_either_order(order):
+    levels = np.array([-2.0, -1.2, -0.4, 0.4, 1.2, 2.0])[::order] * 0.3e-3 + 0.8e-3
+    ones = expected_counts(levels, 0.85e-3, 0.27e-3, 10000)
+    mu, sigma = measure.fit_gaussian(levels, ones, [10000] * 6)
+    assert mu == pytest.approx(0.85e-3, abs=2e-6)
+    assert sigma == pytest.approx(0.27e-3, rel=0.01)
+
+
+def test_fit_tells_a_swapped_sense():
+    levels = np.linspace(-1e-3, 1e-3, 6)
+    ones = expected_counts(levels, 0, 0.5e-3, 1000)
+    with pytest.raises(MeasureError, match="does not converge|far wider"):
+        measure.fit_gaussian(levels, ones[::-1], [1000] * 6)
+
+
+def test_fit_needs_a_level_on_the_slope():
+    levels = [-2e-3, -1e-3, 1e-3, 2e-3]
+    measure.fit_gaussian(levels, [0, 0, 29, 30], [30] * 4)
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.fit_gaussian(levels, [0, 0, 30, 30], [30] * 4)
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.fit_gaussian(levels, [0, 0, 0, 0], [30] * 4)
+    with pytest.raises(MeasureError, match="impossible counts"):
+        measure.fit_gaussian(levels, [0, 0, 31, 30], [30] * 4)
+
+
+# OFFSET SEARCH
+
+def test_trip_point_is_the_middle_of_a_resolved_bracket():
+    assert measure.trip_point(1.0e-3, 1.03e-3, 32e-3, 50e-6) == pytest.approx(1.015e-3)
+    measure.trip_point(1.0e-3, 1.0499e-3, 32e-3, 50e-6)
+    with pytest.raises(MeasureError, match="wider than"):
+        measure.trip_point(1.0e-3, 1.0501e-3, 32e-3, 50e-6)
+
+
+def test_trip_point_at_the_end_of_the_range_fails():
+    measure.trip_point(31.9e-3, 31.93e-3, 32e-3, 50e-6)
+    with pytest.raises(MeasureError, match="outside the search range"):
+        measure.trip_point(31.97e-3, 32e-3, 32e-3, 50e-6)
+    with pytest.raises(MeasureError, match="outside the search range"):
+        measure.trip_point(-32e-3, -31.97e-3, 32e-3, 50e-6)
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.trip_point(1.03e-3, 1.0e-3, 32e-3, 50e-6)
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.trip_point(math.nan, 1.0e-3, 32e-3, 50e-6)
+
+
+def test_offset_and_hysteresis():
+    middle, hysteresis = measure.offset(1.5e-3, -0.5e-3)
+    assert middle == pytest.approx(0.5e-3)
+    assert hysteresis == pytest.approx(1.0e-3)
+
+
+# TIMING
+
+def timing_waves(delays, kicks):
+    """Two decisions, CLK rising at 10 and 30 ns; decision i raises OUTP (i = 0) or OUTN."""
+    t = np.linspace(0, 40e-9, 40001)
+    clk = np.zeros_like(t)
+    outp = np.zeros_like(t)
+    outn = np.zeros_like(t)
+    difference = np.zeros_like(t)
+    for i, rise in enumerate((10e-9, 30e-9)):
+        clk += np.where((t >= rise) & (t < rise + 5e-9), VDD, 0.0)
+        rising = outp if i == 0 else outn
+        rising += np.where((t >= rise + delays[i]) & (t < rise + 15e-9), VDD, 0.0)
+        difference += np.where((t >= rise + 1e-9) & (t < rise + 2e-9), kicks[i], 0.0)
+    return t, clk, outp, outn, 0.6 + difference / 2, 0.6 - difference / 2
+
+
+DECISIONS = [(8e-9, 15e-9, 25e-9, 1), (28e-9, 35e-9, 39e-9, -1)]
+
+
+@pytest.mark.parametrize("delays, kicks", [((1e-9, 2e-9), (1e-3, -3e-3)), ((2e-9, 1e-9), (-3e-3, 1e-3))])
+def test_timing_takes_the_worst_of_both_decisions(delays, kicks):
+    slowest, largest = measure.timing(*timing_waves(delays, kicks), VDD, DECISIONS)
+    assert slowest == pytest.approx(2e-9, abs=2e-12)
+    assert largest == pytest.approx(3e-3)
+
+
+def test_decision_just_past_the_end_of_evaluation_fails():
+    measure.timing(*timing_waves((4.99e-9, 1e-9), (0, 0)), VDD, DECISIONS)
+    with pytest.raises(MeasureError, match=r"decision 0 \(OUTP rising\): does not rise"):
+        measure.timing(*timing_waves((5.01e-9, 1e-9), (0, 0)), VDD, DECISIONS)
+
+
+def test_a_wrong_decision_fails():
+    t, clk, outp, outn, inp, inn = timing_waves((1e-9, 1e-9), (0, 0))
+    with pytest.raises(MeasureError, match=r"decision 1 \(OUTN rising\)"):
+        measure.timing(t, clk, outp, outp, inp, inn, VDD, DECISIONS)
+
+
+def test_kickback_counts_from_the_start_of_the_window():
+    t = np.linspace(0, 10, 11)
+    inp = np.full_like(t, 0.6)
+    inn = np.full_like(t, 0.6)
+    inp[0] = 0.7
+    inp[5] = 0.601
+    assert measure.kickback(t, inp, inn, 1, 10) == pytest.approx(1e-3)
