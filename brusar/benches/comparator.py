@@ -11,11 +11,16 @@ SIZES = Path(__file__).resolve().parents[2] / "cells" / "comparator.sizes.toml"
 
 # CLOCKS
 EDGE = 50e-12
-# The noise bench counts decisions on a short clock, because every trrandom step costs
-# time points. Its reset must still bring xp and xn to 98 % of VDD, which the
-# integration phase checks: 1.5 ns left them at 96.6 % at ss.
-FAST = {"evaluate": 2.5e-9, "reset": 3e-9, "edge": EDGE}
+RESET = 3e-9  # brings xp and xn to 98 % of VDD, which the integration phase checks
 SYSTEM = {"evaluate": 55.5e-9, "reset": 55.6e-9, "edge": EDGE}  # 9 MHz, as the SAR clocks it
+PROBE = {"evaluate": SYSTEM["evaluate"], "reset": RESET, "edge": EDGE}
+# The noise bench counts decisions on a short clock, because every trrandom step costs
+# time points. An input near the trip point regenerates slowly, so the evaluation lasts
+# DECIDE integration times, no less than SHORTEST and no more than the SAR gives. OUTP is
+# read at the end of the following reset, where the SR latch holds the decision as the
+# SAR register sees it.
+DECIDE = 12
+SHORTEST = 5e-9
 LOAD = 5e-15  # on OUTP and OUTN
 SETUP = 0.1  # V, differential input of a set-up decision
 
@@ -74,12 +79,12 @@ def integration_phase(header_path, netlist_path, vdd, folder, corner="", probes=
     """The integration phase at 0.5 LSB after a set-up decision; also returns the waveforms."""
     header, netlist = _paths(header_path, netlist_path)
     deck = render("comparator_integration.sp", header=header, netlist=netlist, load=LOAD, setup=-SETUP,
-                  vin=equations.lsb(vdd) / 2, probes=probes, **FAST)
+                  vin=equations.lsb(vdd) / 2, probes=probes, **PROBE)
     ngspice.run(deck, folder, "comparator_integration", corner)
     path = Path(folder) / "integration.txt"
     names = ["time", "v(clk)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.op)", "v(xdut.on)", *probes]
     wave = read_columns(path, names)
-    start = _rises(FAST, 2)[1] - FAST["reset"] / 2
+    start = _rises(PROBE, 2)[1] - PROBE["reset"] / 2
     phase = measure.integration(wave["time"], wave["v(clk)"], wave["v(xdut.xp)"], wave["v(xdut.xn)"],
                                 wave["v(xdut.op)"], wave["v(xdut.on)"], vdd, start, where=str(path))
     return phase, wave
@@ -121,14 +126,16 @@ def noise(header_path, netlist_path, vdd, folder, corner="", sizes_path=SIZES):
     values = []
     for level in sequence:
         values += [-SETUP, f"{{trip+{LEVELS[level]}*step}}"]
-    period = FAST["evaluate"] + FAST["reset"]
-    rises = _rises(FAST, 2 * counted)
-    samples = [rises[2 * j + 1] + FAST["evaluate"] - FAST["edge"] for j in range(counted)]
+    evaluate = min(SYSTEM["evaluate"], max(SHORTEST, DECIDE * phase.t_int))
+    clock = {"evaluate": evaluate, "reset": RESET, "edge": EDGE}
+    period = clock["evaluate"] + clock["reset"]
+    rises = _rises(clock, 2 * counted + 1)
+    samples = [rises[2 * j + 2] - clock["edge"] for j in range(counted)]
     deck = render("comparator_noise.sp", header=header, netlist=netlist, load=LOAD, vdd=vdd, setup=-SETUP,
-                  steps=_input_steps(FAST, values), bound=BOUND, bisections=BISECTIONS,
-                  trial_stop=samples[0] + FAST["edge"], trial_sample=samples[0], step=predicted,
+                  steps=_input_steps(clock, values), bound=BOUND, bisections=BISECTIONS,
+                  trial_stop=samples[0] + clock["edge"], trial_sample=samples[0], step=predicted,
                   sigma=source_sigma, ts=ts, sample_step=2 * period, sweep_start=samples[0],
-                  sweep_stop=samples[-1], **FAST)
+                  sweep_stop=samples[-1], **clock)
     figures = ngspice.run(deck, folder, "comparator_noise", corner, expect=["trip_low", "trip_high"])
     where = str(folder / "comparator_noise.sp")
     trip = measure.trip_point(figures["trip_low"], figures["trip_high"], BOUND, RESOLUTION, where)
