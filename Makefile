@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CELLS = comparator
 
-.PHONY: setup cells layout extract test verify signoff clean
+.PHONY: setup cells layout extract benches test verify signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -10,10 +10,13 @@ cells: setup
 	for cell in $(CELLS); do $(PYTHON) -m brusar.cli netlist $$cell || exit 1; done
 
 layout: setup
-	for cell in $(CELLS); do $(PYTHON) -m brusar.layout.$$cell build/layout/$$cell.gds || exit 1; done
+	for cell in $(CELLS); do $(PYTHON) -m brusar.cli layout $$cell || exit 1; done
 
 extract: cells layout
 	signoff extract signoff/sar8.toml $(CELLS)
+
+benches: cells layout
+	for bench in comparator_noise comparator_offset comparator_timing; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest

@@ -12,6 +12,11 @@ def main(argv=None):
     made = commands.add_parser("netlist", help="write cells/CELL.spice from its size table")
     made.add_argument("cell", choices=sorted(netlist.CELLS))
 
+    drawn = commands.add_parser("layout", help="draw a cell's layout from its size table")
+    drawn.add_argument("cell", choices=["comparator"])
+    drawn.add_argument("out", nargs="?", help="GDS file to write (default build/layout/CELL.gds)")
+    drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
+
     checked = commands.add_parser("verify", help="run a cell's benches over the spec's corners on its schematic")
     checked.add_argument("cell", choices=sorted(verify.BENCHES))
     checked.add_argument("--spec", default="specs/sar8_1v2.toml")
@@ -21,6 +26,10 @@ def main(argv=None):
     try:
         if arguments.command == "netlist":
             print(netlist.write(arguments.cell))
+        elif arguments.command == "layout":
+            from brusar.layout import comparator
+            print(comparator.write(arguments.sizes or f"cells/{arguments.cell}.sizes.toml",
+                                   arguments.out or f"build/layout/{arguments.cell}.gds"))
         elif arguments.command == "verify":
             out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)
             print((out / "summary.md").read_text(), end="")

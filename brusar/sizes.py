@@ -1,7 +1,6 @@
-import tomllib
 from pathlib import Path
 
-from brusar.errors import BrusarError
+from brusar.errors import BrusarError, load_toml
 
 MODELS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
 MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
@@ -19,12 +18,7 @@ class Device:
 def read(path, required=()):
     """The size table of a cell: one Device for each table in the file."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BrusarError(f"{path}: size table not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BrusarError(f"{path}: not valid TOML: {error}") from None
+    table = load_toml(path, "size table")
 
     devices = {}
     for name, entry in table.items():

@@ -1,9 +1,8 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from brusar import equations
-from brusar.errors import BrusarError
+from brusar.errors import BrusarError, load_toml
 from brusar.ngspice import Corner
 
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
@@ -89,12 +88,7 @@ def _bounds(table, section, path):
 
 def read(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BrusarError(f"{path}: spec file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BrusarError(f"{path}: not valid TOML: {error}") from None
+    table = load_toml(path, "spec file")
 
     _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets"}, "", path)
     corners = []
@@ -120,12 +114,7 @@ def read(path):
 def differences(spec, limits_path):
     """Where the spec file's corners and limits differ from the locked limits file."""
     limits_path = Path(limits_path)
-    try:
-        locked = tomllib.loads(limits_path.read_text())
-    except FileNotFoundError:
-        raise BrusarError(f"{limits_path}: locked limits file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BrusarError(f"{limits_path}: not valid TOML: {error}") from None
+    locked = load_toml(limits_path, "locked limits file")
 
     found = []
     ours = {corner.name: corner for corner in spec.corners}

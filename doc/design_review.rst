@@ -21,7 +21,7 @@ First review
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
    * - 3
      - CI did not fit in 60 minutes.
-     - Partly. doc/ci_cost.md holds the measured cost of every step that exists. The converter benches are not built yet.
+     - Partly. doc/ci_cost.md holds the measured cost of every step that exists (16 core-minutes for .ci/run with the comparator). The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
      - Open. The CDAC work will cover it with the carry budget and its test.
@@ -30,7 +30,7 @@ First review
      - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
    * - 6
      - The comparator_pair_minimum fault cannot fail the noise row.
-     - Measured (see below).
+     - Measured with the comparator_noise bench at ss. The patched schematic gives 0.086 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench finds no trip point within 32 mV. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in doc/comparator.md.
    * - 7
      - msb_unit_missing in one array alone gives exactly -0.5 LSB.
      - Open. The CDAC work will cover it.
@@ -46,3 +46,22 @@ First review
    * - 11
      - A 4.5 um pitch leaves no room for met3 between MIM units.
      - Open. The CDAC work will cover it.
+
+Second review
+-------------
+
+A second review of the plan read the plan and the specification and simulated nothing. Both of its cases concern parts that are not built yet, so each rule is written into the pending row of the part that must keep it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Case
+     - Rule and where it stands
+   * - 1
+     - At the edge from step 0 into step 1, SAMPLE falls as register bit 7 rises. If the DAC's bit 7 is SAMPLE OR register bit 7, a race can drop it for a moment and move the top plates while the sampling switch opens.
+     - The SAR logic drives the DAC from flip-flops of its own with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same. Not built yet. The rule is in the pending row brusar:cell:sar_logic.
+   * - 2
+     - Top-cell wiring can add coupling to the bit lines that the cdac cell's dnl and inl rows never see. The conversion bench measures the same wrong weights and places its inputs at the codes they predict, so sample_rate passes, and SNDR can still pass with a DNL over 0.5 LSB.
+     - The conversion bench takes DNL and INL from the weights it measures in the extracted sar8 and prints a sample rate of 0 when either passes 0.5 LSB. Not built yet. The rule is in the pending row sar8:spec:sample_rate*.

@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from brusar import cli
 from brusar.errors import BrusarError
 from brusar.layout import comparator
 
@@ -40,7 +41,7 @@ def test_committed_table_builds_with_every_port_on_metal(tmp_path):
 def test_missing_size_table_is_named(tmp_path):
     with pytest.raises(BrusarError, match="nothing.toml: size table not found"):
         comparator.write(tmp_path / "nothing.toml", tmp_path / "comparator.gds")
-    assert comparator.main([str(tmp_path / "comparator.gds"), "--sizes", str(tmp_path / "nothing.toml")]) == 2
+    assert cli.main(["layout", "comparator", str(tmp_path / "comparator.gds"), "--sizes", str(tmp_path / "nothing.toml")]) == 2
     assert not (tmp_path / "comparator.gds").exists()
 
 

@@ -1,11 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from brusar import netlist, sizes
-from brusar.errors import BrusarError
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -506,18 +504,6 @@ def write(size_table, out):
     return out
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m brusar.layout.comparator")
-    parser.add_argument("out", nargs="?", default="build/layout/comparator.gds")
-    parser.add_argument("--sizes", default="cells/comparator.sizes.toml")
-    arguments = parser.parse_args(argv)
-    try:
-        print(write(arguments.sizes, arguments.out))
-    except BrusarError as error:
-        print(f"brusar: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    from brusar import cli
+    sys.exit(cli.main(["layout", "comparator", *sys.argv[1:]]))

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 | `make verify` | installs the package and runs `brusar verify comparator`, the comparator's benches at tt, ss and ff on the schematic, with 40 mismatch samples for the offset |
 | `make test` | installs the package and runs the tests (pytest) |
 
-Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/, `make extract` writes the extracted netlists, and `make signoff` runs the sign-off.
+Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
 ## Sign-off
 

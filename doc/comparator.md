@@ -1,0 +1,64 @@
+# Comparator
+
+The comparator is a StrongARM latch followed by an SR latch of two NAND2 gates and two output inverters. It evaluates while its CLK input is high and resets while CLK is low. The top cell will drive CLK with the inverse of the system clock, so the comparator decides in the low half of every period, as the timing of the plan asks. OUTP goes high when INP is above INN, and the SR latch holds the decision through the reset phase until the SAR register takes it at the next rising edge of the system clock.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | evaluate while high, reset while low |
+| INP, INN | analog input | the two top plates of the CDAC, common mode at VDD/2 |
+| OUTP, OUTN | output | the decision, held by the SR latch; OUTP high when INP > INN |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+## Devices
+
+The sizes are in cells/comparator.sizes.toml. `brusar netlist comparator` writes the schematic cells/comparator.spice from them, and `brusar layout comparator` draws the layout from the same table. Every finger is a separate device in both views.
+
+| Group | Model | W per finger (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| tail | nfet_01v8_lvt | 2.0 | 0.35 | 4 |
+| input pair, each side | nfet_01v8_lvt | 4.0 | 0.5 | 8 |
+| latch NMOS, each side | nfet_01v8_lvt | 1.0 | 0.35 | 2 |
+| latch PMOS, each side | pfet_01v8_lvt | 1.0 | 0.35 | 2 |
+| reset PMOS (op, on, xp, xn) | pfet_01v8_lvt | 1.0 | 0.35 | 1 |
+| NAND2 devices | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
+| output inverters | nfet_01v8 0.42, pfet_01v8 0.84 | | 0.15 | 1 |
+
+## Layout
+
+The layout is drawn by a klayout.db script that draws every device, the p+ guard rings tied to VSS around the NMOS rows and the n-well with its n+ tap ring tied to VDD. The right half is a mirror of the left. With an even finger count the input pair is a common-centroid quad of two rows. The four places where a differential pair of nets crosses the centre line (xp/xn, INP/INN, op/on, qp/qn) run one net on met3 and its twin on met2, with a VSS shield beside each crossing, and the op/on crossing is drawn the other way round from xp/xn so that the two small imbalances pull against each other. The cell is 16.15 um by 39.70 um (641 um2), with 106 fF of extracted wiring capacitance, both from `signoff run signoff/sar8.toml`.
+
+## Figures after extraction
+
+From `signoff run signoff/sar8.toml` (noise and offset) and `signoff sim signoff/sar8.toml comparator_timing` (timing), on the netlist that signoff extracts from the layout.
+
+| Figure | tt | ss | ff | Limit or target |
+|---|---|---|---|---|
+| noise_lsb (LSB rms) | 0.021 | 0.025 | 0.016 | 0.3 (limit), 0.2 (target) |
+| offset_mv, worst of 40 samples | 3.33 | 3.34 | 3.39 | 3 (stretch row and target) |
+| decision_ns at 0.5 LSB | 2.04 | 2.72 | 1.45 | 5 (target) |
+| kickback_lsb on 2.4 pF | 0.18 | 0.16 | 0.18 | none |
+
+## Benches
+
+The three benches are signoff command benches (`python3 -m brusar.benches NAME`) that write their ngspice decks from the templates in benches/. `brusar verify comparator` runs the same code on the schematic.
+
+- comparator_noise: the static case (the tail and the pair at their integration-phase bias, drains held at VDD) gives the input-referred density in .noise, averaged from 1/(20 T_int) to 1/(2 T_int). A trrandom source (type 2) of that density, with 20 steps per integration time, is put in series with INP. The trip point is found with the noise off, and then 30 decisions at each of six levels around it are counted and a Gaussian is fitted by maximum likelihood. Every counted decision follows a set-up decision of one sign, so the latch's hysteresis stays out of the fit. The evaluation lasts 12 integration times (5 ns at least and never more than the 55.5 ns that the SAR gives), and OUTP is read at the end of the following reset, where the SAR register reads it.
+- comparator_offset: one mismatch sample per run. The trip point is found by bisection with the noise off, once after a low and once after a high decision, and offset_mv is the absolute value of their middle.
+- comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node (256 units of 2 x 2 um MIM at about 9.2 fF).
+
+The noise bench agrees with two independent estimates at tt on the schematic (tests/test_comparator_benches.py): the .noise density times the integration's noise bandwidth, and the hand equation 4 k T gamma / ((gm/ID) C_int dV) with gm/ID from the static case's operating point and C_int and dV from a transient. The test holds the ratio between 0.71 and 1.41. tests/test_noise_static.py drives the static case with the trrandom source and compares the transient variance of a filtered output with the variance that .noise integrates, within 10 %.
+
+## Offset against the top plate's parasitic budget
+
+The offset is set by the input pair's area. After extraction the 40 samples have an rms of 1.73 to 1.80 mV at the three corners, and 2 to 5 of the 40 exceed 3 mV (`signoff run signoff/sar8.toml`, values read from each sample's command.log). To bring the worst of 40 under 3 mV, σ would have to fall to about 1.2 mV, which needs about twice the pair's gate area. By a hand estimate (16 um2 of gate at about 8.5 fF/um2, two thirds of it as Cgs in saturation) the pair already puts about 90 fF on each top plate (4 % of 2.4 pF) during the integration phase, and the plan budgets the whole top-plate parasitic Cp, wiring and sampling switch included, at 5 % of Cs. `brusar verify comparator` draws another 40 samples (seeds 1001 to 1040) on the schematic, and their worst is 5.3 to 5.6 mV at the three corners, so the worst of 40 is itself a loose figure. We keep the pair at 8 fingers a side, so the offset row stays open with its figure. Offset shifts the whole transfer, so it does not enter DNL, INL or SNDR.
+
+## Hysteresis
+
+The SR latch loads op and on differently in each of its states, so the trip point moves with the previous decision. In a transient of the schematic at ss it moved by about 1.3 mV either way. Both the noise and the offset benches therefore set the previous decision before each measured one.
+
+## Planted fault
+
+The patch tests/faults/comparator_pair_minimum.patch sets the input pair to one finger of W 0.42 um and L 0.15 um. On the schematic at ss the noise bench gives 0.086 LSB, well under the 0.3 LSB row, as the design review's estimate for an all-minimum comparator expected. On the patched layout, extracted by `signoff sim signoff/sar8.toml comparator_noise --corner ss` in a copy of the tree, the bench finds no trip point within 32 mV and stops with an error. The fault is therefore not caught by the noise row and is not listed as a fault entry. It stays on the pending list with these figures.
