@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from brusar import equations, measure, ngspice
@@ -151,3 +152,32 @@ def test_an_unknown_bench_is_refused():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "usage" in done.stderr
+
+
+# SECOND ROUTE TO THE TIMING FIGURES
+
+@pytest.mark.ngspice
+def test_timing_agrees_with_driven_inputs(tmp_path):
+    """Decision time from ngspice's own measure, and kickback as the differential charge that
+    driven inputs deliver over one decision and reset, divided by the top plate."""
+    header = write_header(tmp_path)
+    done = run_bench("comparator_timing", tmp_path / "bench", SCHEMATIC, header)
+    assert done.returncode == 0, done.stderr
+    bench = ngspice.figures(done.stdout, ["decision_ns", "kickback_lsb"], "comparator_timing")
+
+    deck = (ROOT / "tests" / "cases" / "comparator_driven.sp").read_text()
+    for name, value in (("HEADER", header), ("NETLIST", SCHEMATIC), ("DIFFERENTIAL", LSB / 2), ("MIDDLE", TT.vdd / 2)):
+        deck = deck.replace(name, str(value))
+    driven = ngspice.run(deck, tmp_path / "driven", "comparator_driven", "tt", ["decision"])
+    wave = comparator.read_columns(tmp_path / "driven" / "driven.txt", ["time", "i(vp)", "i(vn)"])
+
+    # charge into the inputs from the second rise to the end of its reset
+    t = wave["time"]
+    inside = (t >= 166.7e-9) & (t <= 277.8e-9)
+    current = (wave["i(vn)"] - wave["i(vp)"])[inside]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t[inside]) * (current[1:] + current[:-1]) / 2)))
+    kick = np.max(np.abs(charge)) / comparator.TOP_PLATE / LSB
+    print(f"decision {bench['decision_ns']:.3f} ns against {1e9 * driven['decision']:.3f} ns, "
+          f"kickback {bench['kickback_lsb']:.3f} LSB against {kick:.3f} LSB")
+    assert bench["decision_ns"] == pytest.approx(1e9 * driven["decision"], rel=0.15)
+    assert bench["kickback_lsb"] == pytest.approx(kick, rel=0.2)

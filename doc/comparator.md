@@ -49,6 +49,8 @@ The three benches are signoff command benches (`python3 -m brusar.benches NAME`)
 - comparator_offset: one mismatch sample per run. The trip point is found by bisection with the noise off, once after a low and once after a high decision, and offset_mv is the absolute value of their middle.
 - comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node (256 units of 2 x 2 um MIM at about 9.2 fF).
 
+The timing figures are compared at tt on the schematic with a second simulation in which ideal sources drive the inputs (tests/test_comparator_benches.py). There ngspice's own measure gives the decision time, and the differential charge that the sources deliver over one decision and reset, divided by 2.4 pF, gives the kickback. The bench agreed with them within 3 % in the run that added the test (1.093 against 1.062 ns, 0.151 against 0.154 LSB), and the test allows 15 % and 20 %.
+
 The noise bench agrees with two independent estimates at tt on the schematic (tests/test_comparator_benches.py): the .noise density times the integration's noise bandwidth, and the hand equation 4 k T gamma / ((gm/ID) C_int dV) with gm/ID from the static case's operating point and C_int and dV from a transient. The test holds the ratio between 0.71 and 1.41. tests/test_noise_static.py drives the static case with the trrandom source and compares the transient variance of a filtered output with the variance that .noise integrates, within 10 %.
 
 ## Offset against the top plate's parasitic budget
