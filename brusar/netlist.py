@@ -5,7 +5,8 @@ import jinja2
 from brusar import sizes
 
 CELLS = {
-    "comparator": ["tail", "pair", "latch_n", "latch_p", "reset", "nand_n", "nand_p", "buffer_n", "buffer_p"],
+    "comparator": ["tail", "pair", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p", "nor_n", "nor_p",
+                   "buffer_n", "buffer_p"],
 }
 
 

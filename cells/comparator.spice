@@ -40,15 +40,23 @@ Xreset_on_0 on CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35
 Xreset_xp_0 xp CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35
 Xreset_xn_0 xn CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.0 L=0.35
 
+* INVERTERS
+* op and on see only these two inverters, whose state during reset does not depend on the
+* last decision, so the SR latch adds no hysteresis to the trip point.
+Xinvp_n_0 sp op VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+Xinvp_p_0 sp op VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+Xinvn_n_0 sn on VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+Xinvn_p_0 sn on VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+
 * SR LATCH
-Xnandp_na_0 qp op sp VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-Xnandp_nb_0 sp qn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-Xnandp_pa_0 qp op VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-Xnandp_pb_0 qp qn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-Xnandn_na_0 qn on sn VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-Xnandn_nb_0 sn qp VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-Xnandn_pa_0 qn on VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-Xnandn_pb_0 qn qp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+Xnorp_na_0 qn sp VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+Xnorp_nb_0 qn qp VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+Xnorp_pa_0 tp sp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+Xnorp_pb_0 qn qp tp VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+Xnorn_na_0 qp sn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+Xnorn_nb_0 qp qn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+Xnorn_pa_0 tn sn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+Xnorn_pb_0 qp qn tn VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
 * OUTPUT BUFFERS
 Xbufp_n_0 OUTP qn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

@@ -161,25 +161,36 @@ def plan(devices):
     strips = alternate("VDD", "xp", count + 1)[::-1] + alternate("VDD", "op", count + 1)[1:]
     rows.append(Row("reset", [Island(reset, strips, ["CLK"] * 2 * count, {"CLK": "top"},
                                      {"xp": "down", "op": "down", "VDD": "down"})]))
-    zones.append(Zone(["CLK", "VDD", "op"]))
+    zones.append(Zone(["CLK", "VDD", "tp"]))
 
-    nand_p, nand_n = devices["nand_p"], devices["nand_n"]
-    buffer_p, buffer_n = devices["buffer_p"], devices["buffer_n"]
+    # inverter, NOR gate and output buffer, outside in
+    # The NOR gate is drawn as two islands, one for each input, so that every gate bar but op's faces
+    # the zone between the two rows and sp, qp and qn need no column.
+    inverter_p, nor_p, buffer_p = devices["inverter_p"], devices["nor_p"], devices["buffer_p"]
+    inverter_n, nor_n, buffer_n = devices["inverter_n"], devices["nor_n"], devices["buffer_n"]
     rows.append(Row("sr_p", [
-        Island(buffer_p, alternate("VDD", "OUTN", buffer_p.fingers + 1), ["qp"] * buffer_p.fingers, {"qp": "top"},
-               {"VDD": "down", "OUTN": "up"}),
-        Island(nand_p, alternate("VDD", "qp", 2 * nand_p.fingers + 1), alternate("op", "qn", 2 * nand_p.fingers),
-               {"op": "bottom", "qn": "top"}, {"VDD": "down", "qp": "up"}),
+        Island(inverter_p, alternate("VDD", "sp", inverter_p.fingers + 1), ["op"] * inverter_p.fingers,
+               {"op": "top"}, {"VDD": "down", "sp": "up"}),
+        Island(nor_p, alternate("VDD", "tp", nor_p.fingers + 1), ["sp"] * nor_p.fingers, {"sp": "top"},
+               {"VDD": "down", "tp": "down"}),
+        Island(nor_p, alternate("tp", "qn", nor_p.fingers + 1), ["qp"] * nor_p.fingers, {"qp": "top"},
+               {"tp": "down", "qn": "up"}),
+        Island(buffer_p, alternate("VDD", "OUTP", buffer_p.fingers + 1), ["qn"] * buffer_p.fingers, {"qn": "top"},
+               {"VDD": "down", "OUTP": "up"}),
     ]))
-    zones.append(Zone(["qp", None, "qn", "OUTN"], crosses=[(0, 2, False)], rings="n_to_p"))
-    series = ["VSS"] + [["sp", "qp", "sp", "VSS"][i % 4] for i in range(2 * nand_n.fingers)]
+    # a pad column that the two rows share must take the same net from above and below
+    zones.append(Zone(["qp", None, "qn", "OUTP", "sp", "op"], crosses=[(0, 2, False)], rings="n_to_p"))
     rows.append(Row("sr_n", [
-        Island(buffer_n, alternate("VSS", "OUTN", buffer_n.fingers + 1), ["qp"] * buffer_n.fingers,
-               {"qp": "bottom"}, {"VSS": "up", "OUTN": "down"}),
-        Island(nand_n, series, [["qn", "op", "op", "qn"][i % 4] for i in range(2 * nand_n.fingers)],
-               {"op": "top", "qn": "bottom"}, {"VSS": "up", "sp": "up", "qp": "down"}),
+        Island(inverter_n, alternate("VSS", "sp", inverter_n.fingers + 1), ["op"] * inverter_n.fingers,
+               {"op": "bottom"}, {"VSS": "up", "sp": "down"}),
+        Island(nor_n, alternate("VSS", "qn", nor_n.fingers + 1), ["sp"] * nor_n.fingers, {"sp": "bottom"},
+               {"VSS": "up", "qn": "down"}),
+        Island(nor_n, alternate("VSS", "qn", nor_n.fingers + 1), ["qp"] * nor_n.fingers, {"qp": "bottom"},
+               {"VSS": "up", "qn": "down"}),
+        Island(buffer_n, alternate("VSS", "OUTP", buffer_n.fingers + 1), ["qn"] * buffer_n.fingers,
+               {"qn": "bottom"}, {"VSS": "up", "OUTP": "down"}),
     ]))
-    zones.append(Zone(["VSS", "sp", "op"], rings="p_top"))
+    zones.append(Zone(["VSS"], rings="p_top"))
     return rows, zones
 
 
@@ -207,7 +218,7 @@ def place(rows):
     # the two SR rows share their pad columns
     groups = [named["sr_p"].islands, named["sr_n"].islands]
     edge = -GAP // 2
-    for index in (1, 0):
+    for index in reversed(range(len(groups[0]))):
         for islands in groups:
             islands[index].x0 = edge - islands[index].width
         pad = min(islands[index].x0 for islands in groups) - PAD
@@ -485,9 +496,9 @@ def build(devices):
     x_inp = min(z2.landings["INP"])
     label("INP", "met2", x_inp, z2.slot_y("INP"))
     label("INN", "met2", -x_inp, z2.slot_y("INP"))
-    x_out = min(z7.landings["OUTN"])
-    label("OUTN", "met2", x_out, z7.slot_y("OUTN"))
-    label("OUTP", "met2", -x_out, z7.slot_y("OUTN"))
+    x_out = min(z7.landings["OUTP"])
+    label("OUTP", "met2", x_out, z7.slot_y("OUTP"))
+    label("OUTN", "met2", -x_out, z7.slot_y("OUTP"))
     clk_zones = zones_of["CLK"]
     label("CLK", "met3", columns["CLK"], clk_zones[0].slot_y("CLK"))
     label("VDD", "met1", rail, (n_span[0] + n_span[1]) // 2)

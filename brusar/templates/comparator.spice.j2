@@ -24,15 +24,23 @@ X{{ name }}_{{ finger }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.m
 {{- device("reset_xp", "xp", "VDD", "CLK", "VDD", reset) }}
 {{- device("reset_xn", "xn", "VDD", "CLK", "VDD", reset) }}
 
+* INVERTERS
+* op and on see only these two inverters, whose state during reset does not depend on the
+* last decision, so the SR latch adds no hysteresis to the trip point.
+{{- device("invp_n", "sp", "VSS", "op", "VSS", inverter_n) }}
+{{- device("invp_p", "sp", "VDD", "op", "VDD", inverter_p) }}
+{{- device("invn_n", "sn", "VSS", "on", "VSS", inverter_n) }}
+{{- device("invn_p", "sn", "VDD", "on", "VDD", inverter_p) }}
+
 * SR LATCH
-{{- device("nandp_na", "qp", "sp", "op", "VSS", nand_n) }}
-{{- device("nandp_nb", "sp", "VSS", "qn", "VSS", nand_n) }}
-{{- device("nandp_pa", "qp", "VDD", "op", "VDD", nand_p) }}
-{{- device("nandp_pb", "qp", "VDD", "qn", "VDD", nand_p) }}
-{{- device("nandn_na", "qn", "sn", "on", "VSS", nand_n) }}
-{{- device("nandn_nb", "sn", "VSS", "qp", "VSS", nand_n) }}
-{{- device("nandn_pa", "qn", "VDD", "on", "VDD", nand_p) }}
-{{- device("nandn_pb", "qn", "VDD", "qp", "VDD", nand_p) }}
+{{- device("norp_na", "qn", "VSS", "sp", "VSS", nor_n) }}
+{{- device("norp_nb", "qn", "VSS", "qp", "VSS", nor_n) }}
+{{- device("norp_pa", "tp", "VDD", "sp", "VDD", nor_p) }}
+{{- device("norp_pb", "qn", "tp", "qp", "VDD", nor_p) }}
+{{- device("norn_na", "qp", "VSS", "sn", "VSS", nor_n) }}
+{{- device("norn_nb", "qp", "VSS", "qn", "VSS", nor_n) }}
+{{- device("norn_pa", "tn", "VDD", "sn", "VDD", nor_p) }}
+{{- device("norn_pb", "qp", "tn", "qn", "VDD", nor_p) }}
 
 * OUTPUT BUFFERS
 {{- device("bufp_n", "OUTP", "VSS", "qn", "VSS", buffer_n) }}

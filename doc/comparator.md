@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator is a StrongARM latch followed by an SR latch of two NAND2 gates and two output inverters. It evaluates while its CLK input is high and resets while CLK is low. The top cell will drive CLK with the inverse of the system clock, so the comparator decides in the low half of every period, as the timing of the plan asks. OUTP goes high when INP is above INN, and the SR latch holds the decision through the reset phase until the SAR register takes it at the next rising edge of the system clock.
+The comparator is a StrongARM latch whose two outputs each drive an inverter, followed by an SR latch of two NOR2 gates and two output inverters. It evaluates while its CLK input is high and resets while CLK is low. The top cell will drive CLK with the inverse of the system clock, so the comparator decides in the low half of every period, as the timing of the plan asks. OUTP goes high when INP is above INN, and the SR latch holds the decision through the reset phase until the SAR register takes it at the next rising edge of the system clock.
 
 ## Ports
 
@@ -23,7 +23,8 @@ The sizes are in cells/comparator.sizes.toml. `brusar netlist comparator` writes
 | latch NMOS, each side | nfet_01v8_lvt | 1.0 | 0.35 | 2 |
 | latch PMOS, each side | pfet_01v8_lvt | 1.0 | 0.35 | 2 |
 | reset PMOS (op, on, xp, xn) | pfet_01v8_lvt | 1.0 | 0.35 | 1 |
-| NAND2 devices | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
+| inverters on op and on | nfet_01v8 0.42, pfet_01v8 0.84 | | 0.15 | 1 |
+| NOR2 devices | nfet_01v8, pfet_01v8 | 0.84 | 0.15 | 1 |
 | output inverters | nfet_01v8 0.42, pfet_01v8 0.84 | | 0.15 | 1 |
 
 ## Layout
@@ -59,7 +60,7 @@ The offset is set by the input pair's area. After extraction the 40 samples have
 
 ## Hysteresis
 
-The SR latch loads op and on differently in each of its states, so the trip point moves with the previous decision. In a transient of the schematic at ss it moved by about 1.3 mV either way. Both the noise and the offset benches therefore set the previous decision before each measured one.
+The first version drove an SR latch of two NAND2 gates from op and on directly. The NAND gates loaded op and on differently in each latch state, so the trip point moved with the previous decision, by 1.1 to 1.5 mV either way on the schematic (hysteresis_mv of `brusar verify comparator`, 40 samples at each corner). In a conversion that is a threshold shift of 0.13 LSB that depends on the previous bit. op and on now drive one inverter each, and those inverters feed an SR latch of two NOR2 gates. During reset both inverters sit in the same state whatever the latch holds, so op and on see equal loads. A nominal run of the offset bench on the schematic then gives a hysteresis of 0.016 mV at tt and ss, which is its resolution, and the decision at 0.5 LSB became faster (0.96 against 1.09 ns at tt). The noise and offset benches still set the previous decision before each measured one.
 
 ## Planted fault
 
