@@ -128,7 +128,7 @@ def band_density(frequency, density, low, high, where="noise"):
 # COUNTING AND FIT
 
 def count_ones(samples, levels, vdd, where="noise"):
-    """Ones and decisions for each level; samples are OUTP where the SAR register reads each counted decision."""
+    """Ones and decisions for each level; samples are OUTP read once after each counted decision."""
     samples = np.asarray(samples, dtype=float)
     levels = np.asarray(levels)
     if samples.size == 0 or samples.size != levels.size:
@@ -138,7 +138,7 @@ def count_ones(samples, levels, vdd, where="noise"):
     undecided = np.flatnonzero((samples > UNDECIDED[0] * vdd) & (samples < UNDECIDED[1] * vdd))
     if undecided.size:
         i = undecided[0]
-        raise MeasureError(f"{where}: decision {i} is undecided where the SAR register reads it (OUTP = {samples[i]:.3f} V)")
+        raise MeasureError(f"{where}: decision {i} is undecided where the bench reads it (OUTP = {samples[i]:.3f} V)")
     ones = samples >= vdd / 2
     names = sorted(set(levels.tolist()))
     return {level: (int(np.count_nonzero(ones[levels == level])), int(np.count_nonzero(levels == level)))

@@ -30,7 +30,7 @@ First review
      - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
    * - 6
      - The comparator_pair_minimum fault cannot fail the noise row.
-     - Measured with the comparator_noise bench at ss. The patched schematic gives 0.086 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench finds no trip point within 32 mV. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in doc/comparator.md.
+     - Measured with the comparator_noise bench at ss. The patched schematic gives 0.082 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench stops on a decision that is still undecided where it reads OUTP. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in doc/comparator.md.
    * - 7
      - msb_unit_missing in one array alone gives exactly -0.5 LSB.
      - Open. The CDAC work will cover it.

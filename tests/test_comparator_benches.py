@@ -85,7 +85,15 @@ def test_noise_repeats_under_one_seed(tmp_path, monkeypatch):
 def test_offset_of_the_schematic_is_nil(tmp_path):
     figures = comparator.offset(write_header(tmp_path), SCHEMATIC, TT.vdd, tmp_path, "tt")
     assert figures["offset_mv"] < 0.05
-    assert figures["hysteresis_mv"] > 0
+    assert abs(figures["hysteresis_mv"]) < 0.05
+
+
+@pytest.mark.ngspice
+def test_offset_sees_the_hysteresis_of_a_nand_latch(tmp_path):
+    netlist = ROOT / "tests" / "cases" / "comparator_nand_latch.spice"
+    figures = comparator.offset(write_header(tmp_path), netlist, TT.vdd, tmp_path, "tt")
+    assert figures["offset_mv"] < 0.05
+    assert figures["hysteresis_mv"] > 0.5
 
 
 @pytest.mark.ngspice

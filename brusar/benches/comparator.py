@@ -17,8 +17,9 @@ PROBE = {"evaluate": SYSTEM["evaluate"], "reset": RESET, "edge": EDGE}
 # The noise bench counts decisions on a short clock, because every trrandom step costs
 # time points. An input near the trip point regenerates slowly, so the evaluation lasts
 # DECIDE integration times, no less than SHORTEST and no more than the SAR gives. OUTP is
-# read at the end of the following reset, where the SR latch holds the decision as the
-# SAR register sees it.
+# read at the end of the following reset, so that a decision still open when CLK falls
+# has the SR latch's own regeneration to settle. In the converter the register reads the
+# decision when CLK falls, after the full 55.5 ns of evaluation.
 DECIDE = 12
 SHORTEST = 5e-9
 LOAD = 5e-15  # on OUTP and OUTN
