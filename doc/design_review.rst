@@ -21,7 +21,7 @@ First review
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
    * - 3
      - CI did not fit in 60 minutes.
-     - Partly. doc/ci_cost.md holds the measured cost of every step that exists (16 core-minutes for .ci/run with the comparator). The converter benches are not built yet.
+     - Partly. doc/ci_cost.md holds the measured cost of every step that exists (20 core-minutes for .ci/run with the comparator). The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
      - Open. The CDAC work will cover it with the carry budget and its test.

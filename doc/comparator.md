@@ -50,13 +50,13 @@ The three benches are signoff command benches (`python3 -m brusar.benches NAME`)
 - comparator_offset: one mismatch sample per run. The trip point is found by bisection with the noise off, once after a low and once after a high decision, and offset_mv is the absolute value of their middle.
 - comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node (256 units of 2 x 2 um MIM at about 9.2 fF).
 
-The timing figures are compared at tt on the schematic with a second simulation in which ideal sources drive the inputs (tests/test_comparator_benches.py). There ngspice's own measure gives the decision time, and the differential charge that the sources deliver over one decision and reset, divided by 2.4 pF, gives the kickback. The bench agreed with them within 3 % in the run that added the test (1.093 against 1.062 ns, 0.151 against 0.154 LSB), and the test allows 15 % and 20 %.
+The timing figures are compared at tt on the schematic with a second simulation in which ideal sources drive the inputs (tests/test_comparator_benches.py). There ngspice's own measure gives the decision time, and the differential charge that the sources deliver over one decision and reset, divided by 2.4 pF, gives the kickback. On the present schematic the bench gives 0.960 ns against 0.927 ns and 0.151 against 0.155 LSB (`python3 -m pytest -s tests/test_comparator_benches.py -k driven`), and the test allows 15 % and 20 %.
 
 The noise bench agrees with two independent estimates at tt on the schematic (tests/test_comparator_benches.py): the .noise density times the integration's noise bandwidth, and the hand equation 4 k T gamma / ((gm/ID) C_int dV) with gm/ID from the static case's operating point and C_int and dV from a transient. The test holds the ratio between 0.71 and 1.41. tests/test_noise_static.py drives the static case with the trrandom source and compares the transient variance of a filtered output with the variance that .noise integrates, within 10 %.
 
 ## Offset against the top plate's parasitic budget
 
-The offset is set by the input pair's area. After extraction the 40 samples have an rms of 2.0 to 2.1 mV at the three corners, and 5 to 7 of the 40 exceed 3 mV (`signoff run signoff/sar8.toml`, values read from each sample's command.log). The first version of the circuit (the NAND latch, four devices fewer) gave a worst of 3.39 mV and an rms of 1.75 mV over the same seeds. The extra devices may have changed which random numbers the kit's mismatch models hand to each device, which we did not isolate. On that first schematic `brusar verify comparator` drew a worst of 5.3 to 5.6 mV with its own 40 seeds on that schematic, so the worst of 40 is a loose figure. To bring it under 3 mV with some certainty, σ would have to fall to about 1.2 mV, which needs about three times the pair's gate area. By a hand estimate (16 um2 of gate at about 8.5 fF/um2, two thirds of it as Cgs in saturation) the pair already puts about 90 fF on each top plate (4 % of 2.4 pF) during the integration phase, and the plan budgets the whole top-plate parasitic Cp, wiring and sampling switch included, at 5 % of Cs. We keep the pair at 8 fingers a side, so the offset row stays open with its figure. Offset shifts the whole transfer, so it does not enter DNL, INL or SNDR.
+The offset is set by the input pair's area. After extraction the 40 samples have an rms of 2.0 to 2.1 mV at the three corners, and 5 to 7 of the 40 exceed 3 mV (`signoff run signoff/sar8.toml`, values read from each sample's command.log). The first version of the circuit (the NAND latch, four devices fewer) gave a worst of 3.39 mV and an rms of 1.75 mV over the same seeds. The extra devices may have changed which random numbers the kit's mismatch models hand to each device, which we did not isolate. On that first schematic `brusar verify comparator` drew a worst of 5.3 to 5.6 mV with its own 40 seeds, so the worst of 40 is a loose figure. To bring it under 3 mV with some certainty, σ would have to fall to about 1.2 mV, which needs about three times the pair's gate area. By a hand estimate (16 um2 of gate at about 8.5 fF/um2, two thirds of it as Cgs in saturation) the pair already puts about 90 fF on each top plate (4 % of 2.4 pF) during the integration phase, and the plan budgets the whole top-plate parasitic Cp, wiring and sampling switch included, at 5 % of Cs. We keep the pair at 8 fingers a side, so the offset row stays open with its figure. Offset shifts the whole transfer, so it does not enter DNL, INL or SNDR.
 
 ## Hysteresis
 
