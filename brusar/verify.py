@@ -16,14 +16,15 @@ FIRST_SEED = 1001
 class Bench:
     name: str
     function: str  # module:function, taking (header, netlist, vdd, folder)
+    figures: tuple  # every figure that the bench must return
     samples: int = 0
 
 
 BENCHES = {
     "comparator": [
-        Bench("comparator_noise", "brusar.benches.comparator:noise"),
-        Bench("comparator_timing", "brusar.benches.comparator:timing"),
-        Bench("comparator_offset", "brusar.benches.comparator:offset", OFFSET_SAMPLES),
+        Bench("comparator_noise", "brusar.benches.comparator:noise", ("noise_lsb",)),
+        Bench("comparator_timing", "brusar.benches.comparator:timing", ("decision_ns", "kickback_lsb")),
+        Bench("comparator_offset", "brusar.benches.comparator:offset", ("offset_mv",), OFFSET_SAMPLES),
     ],
 }
 
@@ -43,6 +44,14 @@ def _run(job):
     header.write_text(ngspice.header(job.corner, job.seed))
     module, function = job.bench.function.split(":")
     figures = getattr(importlib.import_module(module), function)(header, job.netlist, job.corner.vdd, job.folder)
+    return rows(job, figures)
+
+
+def rows(job, figures):
+    """The bench's figures as rows of results.csv; a figure it owes and did not give is an error."""
+    missing = [name for name in job.bench.figures if name not in figures]
+    if missing:
+        raise BrusarError(f"{job.bench.name} at {job.corner.name} gave no figure {missing[0]}; see {job.folder}")
     return [(job.bench.name, name, job.corner.name, job.seed or "", value) for name, value in figures.items()]
 
 

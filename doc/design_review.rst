@@ -18,7 +18,7 @@ First review
      - Open. The CDAC work (the transfer equation with Cp at 5 % of Cs against a hand calculation) and the conversion bench will cover it.
    * - 2
      - trnoise does not repeat under a fixed seed.
-     - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
+     - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
    * - 3
      - CI did not fit in 60 minutes.
      - Partly. doc/ci_cost.md holds the measured cost of every step that exists (20 core-minutes for .ci/run with the comparator). The converter benches are not built yet.

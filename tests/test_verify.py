@@ -65,3 +65,12 @@ def test_offset_runs_forty_fixed_seeds_at_every_corner(tmp_path):
     found = [job for job in verify.jobs("comparator", SPEC, ROOT, tmp_path) if job.bench.name == "comparator_offset"]
     assert len(found) == 3 * 40
     assert sorted({job.seed for job in found}) == list(range(1001, 1041))
+
+
+def test_a_figure_that_a_bench_owes_and_omits_fails(tmp_path):
+    job = next(job for job in verify.jobs("comparator", SPEC, ROOT, tmp_path) if job.bench.name == "comparator_timing")
+    assert verify.rows(job, {"decision_ns": 1.0, "kickback_lsb": 0.1}) == [
+        ("comparator_timing", "decision_ns", job.corner.name, "", 1.0),
+        ("comparator_timing", "kickback_lsb", job.corner.name, "", 0.1)]
+    with pytest.raises(BrusarError, match="comparator_timing at .* gave no figure kickback_lsb"):
+        verify.rows(job, {"decision_ns": 1.0})
