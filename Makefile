@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS = comparator
+CELLS = comparator cdac
 
 .PHONY: setup cells layout extract benches test verify signoff clean
 
@@ -11,18 +11,19 @@ cells: setup
 
 layout: setup
 	for cell in $(CELLS); do $(PYTHON) -m brusar.cli layout $$cell || exit 1; done
+	$(PYTHON) -m brusar.layout.centroid build/layout/cdac.gds
 
 extract: cells layout
 	signoff extract signoff/sar8.toml $(CELLS)
 
 benches: cells layout
-	for bench in comparator_noise comparator_offset comparator_timing; do signoff sim signoff/sar8.toml $$bench || exit 1; done
+	for bench in comparator_noise comparator_offset comparator_timing linearity; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
 test: setup
 	$(PYTHON) -m pytest
 
 verify: cells
-	$(PYTHON) -m brusar.cli verify comparator
+	for cell in $(CELLS); do $(PYTHON) -m brusar.cli verify $$cell || exit 1; done
 
 signoff: cells layout
 	signoff run signoff/sar8.toml

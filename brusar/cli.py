@@ -13,9 +13,14 @@ def main(argv=None):
     made.add_argument("cell", choices=sorted(netlist.CELLS))
 
     drawn = commands.add_parser("layout", help="draw a cell's layout from its size table")
-    drawn.add_argument("cell", choices=["comparator"])
+    drawn.add_argument("cell", choices=["cdac", "comparator"])
     drawn.add_argument("out", nargs="?", help="GDS file to write (default build/layout/CELL.gds)")
     drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
+
+    sized = commands.add_parser("size", help="size a cell and write its size table and netlist")
+    sized.add_argument("cell", choices=["cdac"])
+    sized.add_argument("--spec", default="specs/sar8_1v2.toml")
+    sized.add_argument("--extracted", help="extracted netlist whose bit-line coupling bounds the unit")
 
     checked = commands.add_parser("verify", help="run a cell's benches over the spec's corners on its schematic")
     checked.add_argument("cell", choices=sorted(verify.BENCHES))
@@ -27,9 +32,17 @@ def main(argv=None):
         if arguments.command == "netlist":
             print(netlist.write(arguments.cell))
         elif arguments.command == "layout":
-            from brusar.layout import comparator
-            print(comparator.write(arguments.sizes or f"cells/{arguments.cell}.sizes.toml",
-                                   arguments.out or f"build/layout/{arguments.cell}.gds"))
+            from brusar.layout import cdac, comparator
+            generator = {"cdac": cdac, "comparator": comparator}[arguments.cell]
+            print(generator.write(arguments.sizes or f"cells/{arguments.cell}.sizes.toml",
+                                  arguments.out or f"build/layout/{arguments.cell}.gds"))
+        elif arguments.command == "size":
+            from brusar.sizing import cdac as sizing
+            chip = spec.read(arguments.spec)
+            result = sizing.size(chip, arguments.extracted)
+            print(sizing.report(result, chip.sample_rate_hz), end="")
+            for path in sizing.write(result, arguments.spec):
+                print(f"wrote {path}")
         elif arguments.command == "verify":
             out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)
             print((out / "summary.md").read_text(), end="")

@@ -49,3 +49,106 @@ def regeneration_tau(c_out, gm_latch):
 def decision_time(t_int, tau, gain, v_in, v_swing):
     """Integration, then regeneration of gain * v_in up to v_swing."""
     return t_int + tau * math.log(v_swing / (gain * abs(v_in)))
+
+
+# CDAC
+
+def transfer(v_in, code, vref, a, bits=8):
+    """VTOPP - VTOPN for trial code c: only the DAC steps are divided by 1 + Cp/Cs."""
+    half = 2 ** (bits - 1)
+    return v_in - a * vref * (code - half) / half
+
+
+def attenuation(cs, cp):
+    return cs / (cs + cp)
+
+
+def cs_for_ktc(noise_v, temp_c):
+    """Capacitance per side that holds the differential kT/C noise to noise_v."""
+    return 2 * BOLTZMANN * kelvin(temp_c) / noise_v ** 2
+
+
+def cs_for_parasitic(cp, fraction):
+    """Capacitance per side that keeps a fixed top-plate parasitic within fraction of Cs."""
+    return cp / fraction
+
+
+def dnl_sigma_carry(sigma_unit, bits=8, arrays=2):
+    """Sigma of the DNL at the major carry in LSB.
+
+    The width of code 2^(b-1) - 1 is C_msb minus all lower bits, 2^b - 1 independent units;
+    the differential step averages the two arrays.
+    """
+    return math.sqrt(2 ** bits - 1) * sigma_unit / math.sqrt(arrays)
+
+
+def carry_errors(coupling):
+    """|coupling of bit k - coupling of all lower bits| for k = 1 .. b-1, coupling[k] in units."""
+    return [abs(coupling[k] - sum(coupling[:k])) for k in range(1, len(coupling))]
+
+
+def carry_budget_met(coupling, budget):
+    """Every carry error within budget, both in units."""
+    return max(carry_errors(coupling)) <= budget
+
+
+def switch_array(caps, cp, bottoms, v_top, new_bottoms):
+    """One switching event of a floating top plate.
+
+    caps are the bottom-plate groups (F), bottoms their voltages before and new_bottoms
+    after, cp the top plate's parasitic to ground. Returns the new top-plate voltage and
+    the charge that each group's bottom-plate source delivers.
+    """
+    total = sum(caps) + cp
+    new_top = v_top + sum(c * (after - before) for c, before, after in zip(caps, bottoms, new_bottoms)) / total
+    delivered = [c * ((after - new_top) - (before - v_top)) for c, before, after in zip(caps, bottoms, new_bottoms)]
+    return new_top, delivered
+
+
+def trial_codes(v_diff, vref, a, bits=8):
+    """The trial codes of one conversion and its result, with an ideal comparator."""
+    word, trials = 0, []
+    for bit in range(bits - 1, -1, -1):
+        trial = word | (1 << bit)
+        trials.append(trial)
+        if transfer(v_diff, trial, vref, a, bits) > 0:
+            word = trial
+    return trials, word
+
+
+def conversion_charge(code, units, cu, cp, vref, bits=8):
+    """Charge from VREFP in one conversion of an input at the centre of code, both arrays.
+
+    units[k] is the unit count of bit k, and one terminating unit stays at VREFN. The
+    input is held, so the conversion starts from its own last trial code. The array holds
+    mid-scale while the top plates track the input; P-side bottom plates take the
+    complement of the trial code and N-side the code.
+    """
+    half = 2 ** (bits - 1)
+    caps = [n * cu for n in units] + [cu]
+    a = attenuation(sum(caps), cp)
+    v_diff = a * vref * (code + 0.5 - half) / half
+    trials, _ = trial_codes(v_diff, vref, a, bits)
+    charge = 0.0
+    for invert, v_in in ((1, (vref + v_diff) / 2), (0, (vref - v_diff) / 2)):
+        def levels(c):
+            return [vref * (((c >> k) & 1) ^ invert) for k in range(bits)] + [0.0]
+
+        # sampling, with the top plate held at the input
+        bottoms = levels(half)
+        charge += sum(c * (after - before) for c, before, after in zip(caps, levels(trials[-1]), bottoms)
+                      if after == vref)
+
+        # conversion, with the top plate floating
+        v_top = v_in
+        for trial in trials[1:]:
+            new_bottoms = levels(trial)
+            v_top, delivered = switch_array(caps, cp, bottoms, v_top, new_bottoms)
+            charge += sum(q for q, level in zip(delivered, new_bottoms) if level == vref)
+            bottoms = new_bottoms
+    return charge
+
+
+def reference_charge(units, cu, cp, vref, bits=8):
+    """Charge from VREFP per conversion, averaged over inputs at every code centre."""
+    return sum(conversion_charge(code, units, cu, cp, vref, bits) for code in range(2 ** bits)) / 2 ** bits

@@ -2,9 +2,10 @@ from pathlib import Path
 
 import jinja2
 
-from brusar import sizes
+from brusar import cdac, sizes
 
 CELLS = {
+    "cdac": [],
     "comparator": ["tail", "pair", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p", "nor_n", "nor_p",
                    "buffer_n", "buffer_p"],
 }
@@ -12,6 +13,8 @@ CELLS = {
 
 def render(cell, size_table):
     """The cell's schematic netlist, from its template and size table."""
+    if cell == "cdac":
+        return cdac.render(cdac.read_sizes(size_table), cdac.written_by(size_table))
     devices = sizes.read(size_table, CELLS[cell])
     environment = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)

@@ -29,9 +29,11 @@ class Spec:
     kit: str
     bits: int
     vdd: float
+    sample_rate_hz: float
     corners: tuple
     limits: dict
     targets: dict
+    cdac: dict
 
     def corner(self, name):
         for corner in self.corners:
@@ -90,7 +92,7 @@ def read(path):
     path = Path(path)
     table = load_toml(path, "spec file")
 
-    _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets"}, "", path)
+    _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets", "cdac"}, "", path)
     corners = []
     for index, entry in enumerate(_get(table, "corner", list, "", path)):
         where = f"corner[{index}]."
@@ -106,9 +108,28 @@ def read(path):
                               _get(entry, "temp", float, where, path), res, cap))
 
     return Spec(path, _get(table, "chip", str, "", path), _get(table, "kit", str, "", path),
-                _get(table, "bits", int, "", path), _get(table, "vdd", float, "", path), tuple(corners),
+                _get(table, "bits", int, "", path), _get(table, "vdd", float, "", path),
+                1e6 * _get(table, "sample_rate_msps", float, "", path), tuple(corners),
                 _bounds(_get(table, "limits", dict, "", path), "limits", path),
-                _bounds(_get(table, "targets", dict, "", path), "targets", path))
+                _bounds(_get(table, "targets", dict, "", path), "targets", path),
+                _cdac(table.get("cdac", {}), path))
+
+
+CDAC_KEYS = ("ktc_noise_lsb", "dnl_sigmas", "carry_units", "parasitic_fraction", "fixed_parasitic_ff", "grid_um")
+
+
+def _cdac(table, path):
+    """The CDAC's design inputs; every one must be a positive number."""
+    if not isinstance(table, dict):
+        raise BrusarError(f"{path}: [cdac] must be a table")
+    _known(table, CDAC_KEYS, "cdac.", path)
+    inputs = {}
+    for key in CDAC_KEYS if table else ():
+        value = _get(table, key, float, "cdac.", path)
+        if not value > 0:
+            raise BrusarError(f"{path}: cdac.{key} = {value!r} must be greater than zero")
+        inputs[key] = value
+    return inputs
 
 
 def differences(spec, limits_path):

@@ -9,6 +9,7 @@ from brusar import netlist, ngspice
 from brusar.errors import BrusarError
 
 OFFSET_SAMPLES = 40
+LINEARITY_SAMPLES = 40
 FIRST_SEED = 1001
 
 
@@ -25,6 +26,9 @@ BENCHES = {
         Bench("comparator_noise", "brusar.benches.comparator:noise", ("noise_lsb",)),
         Bench("comparator_timing", "brusar.benches.comparator:timing", ("decision_ns", "kickback_lsb")),
         Bench("comparator_offset", "brusar.benches.comparator:offset", ("offset_mv",), OFFSET_SAMPLES),
+    ],
+    "cdac": [
+        Bench("linearity", "brusar.benches.linearity:linearity_bench", ("dnl_lsb", "inl_lsb"), LINEARITY_SAMPLES),
     ],
 }
 

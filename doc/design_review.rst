@@ -15,7 +15,7 @@ First review
      - Covered by
    * - 1
      - The transfer equation scaled the input by the top-plate attenuation, and zero input is the 127/128 threshold.
-     - Open. The CDAC work (the transfer equation with Cp at 5 % of Cs against a hand calculation) and the conversion bench will cover it.
+     - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). The conversion bench at the three corners is open until the converter is assembled.
    * - 2
      - trnoise does not repeat under a fixed seed.
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
@@ -24,7 +24,7 @@ First review
      - Partly. doc/ci_cost.md holds the measured cost of every step that exists (20 core-minutes for .ci/run with the comparator). The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
-     - Open. The CDAC work will cover it with the carry budget and its test.
+     - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.033 unit in `signoff sim signoff/sar8.toml linearity`). doc/cdac.md gives the coupling of each bit.
    * - 5
      - The search was penalised only at the noise limit.
      - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
@@ -33,19 +33,19 @@ First review
      - Measured with the comparator_noise bench at ss. The patched schematic gives 0.082 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench stops on a decision that is still undecided where it reads OUTP. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in doc/comparator.md.
    * - 7
      - msb_unit_missing in one array alone gives exactly -0.5 LSB.
-     - Open. The CDAC work will cover it.
+     - The generator draws both arrays, the N array as the mirror of the P array, so the msb_unit_missing patch removes the unit from both. tests/test_linearity.py holds the hand cases, -1.0 LSB with the unit missing from both arrays and -0.5 LSB from one. The fault entries msb_unit_missing_lvs and msb_unit_missing_dnl in signoff/sar8.toml must fail lvs and spec:dnl.
    * - 8
      - The best-corner patch could blind its own judge.
      - Partly. `brusar verify` judges every row of results.csv on its own (tests/test_verify.py, with unequal values in both orders). The re-simulation of a sizing's recorded worst is open until the Optuna sizing exists.
    * - 9
      - The common-centroid check could never pass.
-     - Open. The CDAC work will cover it.
+     - Bit 1 takes one diagonal of the four centre places, and bit 0 with the terminating unit the other. tests/test_layout_centroid.py checks each limit of brusar.layout.centroid with a case at it and one just past it, and the check passes on the drawn cell (bit 0 and the terminating unit each at 0.7071 pitch, together on the centre).
    * - 10
      - The bootstrap switch overstressed a device, and reset left the bootstrap capacitor uncharged.
      - Open. The switches work will cover it.
    * - 11
      - A 4.5 um pitch leaves no room for met3 between MIM units.
-     - Open. The CDAC work will cover it.
+     - Met3 is kept out of the array except the bottom plates, and the bit lines run on met1 under a met2 shield, so the pitch is 4.045 um for a 2.3 um unit. DRC of the cdac cell passes in `signoff run signoff/sar8.toml`. The area row is open until the top cell is drawn.
 
 Second review
 -------------

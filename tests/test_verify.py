@@ -74,3 +74,17 @@ def test_a_figure_that_a_bench_owes_and_omits_fails(tmp_path):
         ("comparator_timing", "kickback_lsb", job.corner.name, "", 0.1)]
     with pytest.raises(BrusarError, match="comparator_timing at .* gave no figure kickback_lsb"):
         verify.rows(job, {"decision_ns": 1.0})
+
+
+def test_linearity_runs_forty_fixed_seeds_at_every_corner(tmp_path):
+    found = verify.jobs("cdac", SPEC, ROOT, tmp_path)
+    assert {job.bench.name for job in found} == {"linearity"}
+    assert len(found) == 3 * 40
+    assert sorted({job.seed for job in found}) == list(range(1001, 1041))
+    assert {job.netlist.name for job in found} == {"cdac.spice"}
+
+
+def test_dnl_just_past_the_limit_is_missed():
+    judged = verify.judge([("linearity", "dnl_lsb", "ss", 1007, 0.501), ("linearity", "inl_lsb", "ss", 1007, 0.5)],
+                          SPEC)
+    assert [row[5] for row in judged] == ["MISSED", "met"]

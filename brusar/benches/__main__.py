@@ -1,10 +1,10 @@
 import os
 import sys
 
-from brusar.benches import comparator
+from brusar.benches import comparator, linearity
 from brusar.errors import BrusarError
 
-BENCHES = dict(comparator.BENCHES)
+BENCHES = dict(comparator.BENCHES) | linearity.BENCHES
 
 
 def main(argv=None):

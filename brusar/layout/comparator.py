@@ -1,9 +1,9 @@
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from brusar import netlist, sizes
+from brusar.layout.draw import Canvas, nm, save
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -47,24 +47,8 @@ RING_PITCH = 500
 CROSS = 260        # half the spread of a crossing about the centre line
 
 
-def nm(value):
-    return 5 * round(value * 200)
-
-
 def alternate(first, second, count):
     return [first if i % 2 == 0 else second for i in range(count)]
-
-
-class Canvas:
-    def __init__(self):
-        self.regions = {layer: db.Region() for layer in LAYERS}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.regions[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, layer, x, y, size):
-        half = size // 2
-        self.box(layer, x - half, y - half, x - half + size, y - half + size)
 
 
 class Island:
@@ -373,7 +357,7 @@ def build(devices):
     below = {id(row): zones[i] for i, row in enumerate(rows)}
     above = {id(row): zones[i + 1] for i, row in enumerate(rows)}
 
-    left, centre = Canvas(), Canvas()
+    left, centre = Canvas(LAYERS), Canvas(LAYERS)
     for row in rows:
         def route_y(direction, net, row=row):
             if net == "ring":
@@ -473,7 +457,7 @@ def build(devices):
     layout.dbu = 0.001
     cell = layout.create_cell("comparator")
     clip = db.Region(db.Box(ring_outer - 1000, -1000, 0, top + 1000))
-    final = Canvas()
+    final = Canvas(LAYERS)
     for layer in LAYERS:
         half = left.regions[layer] & clip
         final.regions[layer] = half + half.transformed(db.Trans(db.Trans.M90)) + centre.regions[layer]
@@ -508,11 +492,7 @@ def build(devices):
 
 def write(size_table, out):
     devices = sizes.read(size_table, netlist.CELLS["comparator"])
-    layout = build(devices)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    return out
+    return save(build(devices), out)
 
 
 if __name__ == "__main__":

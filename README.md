@@ -8,10 +8,12 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 
 | Command | What it does |
 |---|---|
-| `make verify` | installs the package and runs `brusar verify comparator`, the comparator's benches at tt, ss and ff on the schematic, with 40 mismatch samples for the offset |
+| `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity |
 | `make test` | installs the package and runs the tests (pytest) |
 
-Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+
+`brusar size cdac --spec specs/sar8_1v2.toml` sizes the CDAC's unit and rewrites cells/cdac.sizes.toml and cells/cdac.spice; doc/cdac.md gives its figures.
 
 ## Sign-off
 
