@@ -41,7 +41,7 @@ def main(argv=None):
             chip = spec.read(arguments.spec)
             result = sizing.size(chip, arguments.extracted)
             print(sizing.report(result, chip.sample_rate_hz), end="")
-            for path in sizing.write(result, arguments.spec):
+            for path in sizing.write(result, arguments.spec, extracted=arguments.extracted):
                 print(f"wrote {path}")
         elif arguments.command == "verify":
             out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)

@@ -119,6 +119,21 @@ def test_the_command_writes_the_table_and_netlist(tmp_path, monkeypatch, capsys)
     assert " m=" not in netlist.lower()
 
 
+def test_the_table_names_the_extracted_netlist_it_read(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cdac.spice").write_text("C1 TOPP BP7A 0.5f\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["size", "cdac", "--spec", str(SPEC), "--extracted", "cdac.spice"]) == 0
+    assert "carry, extracted P 0.0416 units, N 0.0000 units" in capsys.readouterr().out
+    first = (tmp_path / "cells" / "cdac.sizes.toml").read_text().splitlines()[0]
+    assert first == f"# written by `brusar size cdac --spec {SPEC} --extracted cdac.spice`"
+
+
+def test_a_missing_spec_file_is_named(tmp_path, capsys):
+    assert cli.main(["size", "cdac", "--spec", str(tmp_path / "chip.toml")]) == 2
+    assert "chip.toml: spec file not found" in capsys.readouterr().err
+
+
 def test_the_committed_netlist_is_the_table_rendered():
     table = ROOT / "cells" / "cdac.sizes.toml"
     assert cdac.render(cdac.read_sizes(table), cdac.written_by(table)) == (ROOT / "cells" / "cdac.spice").read_text()

@@ -141,9 +141,9 @@ def report(sizing, rate_hz):
     return "\n".join(lines) + "\n"
 
 
-def write(sizing, spec_path, root="."):
+def write(sizing, spec_path, root=".", extracted=None):
     root = Path(root)
-    command = COMMAND.format(spec=spec_path)
+    command = COMMAND.format(spec=spec_path) + (f" --extracted {extracted}" if extracted else "")
     table = (f"# written by `{command}`\n"
              f"[unit]\nmodel = \"{cdac.MODEL}\"\nw = {sizing.side:g}\nl = {sizing.side:g}\n\n"
              f"[figures]\nunit_ff = {sizing.unit_f * 1e15:.4f}\ncs_pf = {sizing.cs_f * 1e12:.4f}\n"

@@ -22,9 +22,9 @@ The cdac cell holds the two capacitor arrays of the converter, one for each top 
 | kT/C | 0.05 LSB at 110 C against the LSB at 1.14 V | 0.17 um |
 | matching | DNL sigma at the major carry, 4 times, within 0.5 LSB | 0.28 um |
 | top-plate parasitic | 150 fF fixed, at most 5 % of Cs | 2.27 um |
-| coupling | carry error of the extracted array at most 0.15 unit | evaluated with --extracted |
+| coupling | carry error of the extracted array at most 0.15 unit | 1.00 um |
 
-The parasitic budget sets the unit. The comparator's input draws 121 fF at ff with CLK high and 35 fF in reset (an ngspice .ac of cells/comparator.spice at 1 MHz at each corner), and 30 fF more is estimated for the switch's junction and the top-plate wire. The command printed:
+The coupling bound needs the extracted cell: `brusar size cdac --spec specs/sar8_1v2.toml --extracted build/extracted/cdac.spice` read a worst carry error of 0.396 fF (0.033 unit) on each side, which a unit of 2.64 fF would still hold within 0.15 unit. The parasitic budget sets the unit. The comparator's input draws 121 fF at ff with CLK high and 35 fF in reset (an ngspice .ac of cells/comparator.spice at 1 MHz at each corner), and 30 fF more is estimated for the switch's junction and the top-plate wire. The command printed:
 
 | Figure | Value |
 |---|---|
