@@ -5,6 +5,7 @@ from pathlib import Path
 
 from brusar import cdac, equations, kit, netlist
 from brusar.errors import BrusarError
+from brusar.layout import cdac as drawing
 
 COMMAND = "brusar size cdac --spec {spec}"
 UNITS = 2 ** 8  # per side, the terminating unit included
@@ -82,7 +83,7 @@ def size(spec, extracted=None):
     mim = kit.mim(spec.kit)
     hottest = max(spec.corners, key=lambda corner: corner.temp)
     lowest = min(spec.corners, key=lambda corner: corner.vdd)
-    bounds = {"capm.1": cdac.MINIMUM_SIDE}
+    bounds = {"capm.1": cdac.MINIMUM_SIDE, "layout": drawing.SHORTEST / 1000}
 
     # kT/C at the hottest corner against the smallest LSB
     noise = inputs["ktc_noise_lsb"] * spec.lsb(lowest.vdd)

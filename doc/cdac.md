@@ -14,11 +14,12 @@ The cdac cell holds the two capacitor arrays of the converter, one for each top 
 
 ## Sizing
 
-`brusar size cdac --spec specs/sar8_1v2.toml` takes the unit from four bounds and rounds the largest up to the 0.05 um grid. The kit's model gives a unit 2 fF/um2 over (w + 0.15)(l + 0.15) and a relative sigma of 0.47 % over the square root of that area, read from the kit's own model files.
+`brusar size cdac --spec specs/sar8_1v2.toml` takes the unit from six bounds and rounds the largest up to the 0.05 um grid. The kit's model gives a unit 2 fF/um2 over (w + 0.15)(l + 0.15) and a relative sigma of 0.47 % over the square root of that area, read from the kit's own model files.
 
 | Bound | Design input (spec file, table cdac) | Least side |
 |---|---|---|
 | capm.1 | | 1.0 um |
+| layout | a top-plate strip passes the vias of the inner dummies | 2.08 um |
 | kT/C | 0.05 LSB at 110 C against the LSB at 1.14 V | 0.17 um |
 | matching | DNL sigma at the major carry, 4 times, within 0.5 LSB | 0.28 um |
 | top-plate parasitic | 150 fF fixed, at most 5 % of Cs | 2.27 um |
