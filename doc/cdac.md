@@ -66,7 +66,7 @@ Besides the units, TOPP carries 40.7 fF to VSS, 1.4 fF to TOPN and 0.4 fF to VRE
 
 The linearity bench (`python3 -m brusar.benches linearity`, a signoff command bench) steps each of the 24 bottom-plate nets of the extracted cell in turn by VREF and takes the group's weight from the steps of both top plates, at the sample's mismatch seed. A behavioural SAR loop with those weights gives every code transition, and the bench prints the largest absolute DNL and INL (endpoint fit), the codes where they occur, the signed DNL at 127/128, the gain and the carry error of the extracted coupling. The deck is benches/linearity.sp, the loop is brusar/linearity.py.
 
-`signoff sim signoff/sar8.toml linearity --samples 40` on the extracted cell gave:
+`signoff sim signoff/sar8.toml linearity --samples 40` on the extracted cell gave these figures, and the sign-off step of .ci/run gave the same ones, since the seeds are fixed:
 
 | Corner | dnl_lsb, worst of 40 | inl_lsb, worst of 40 | gain |
 |---|---|---|---|
@@ -80,6 +80,7 @@ Second calculations:
 
 - The weight of group 5 in the schematic with 150 fF added on TOPP is 0.119182 by hand (32 units of 12.005 fF against 256 of them and 150 fF) and the same within 1e-4 from the bench (tests/test_linearity_bench.py).
 - The weight of group 5 in the extracted cell at tt is 0.1233633 from the bench and 0.1233628 by hand (32 units and the extracted coupling of BP5 to TOPP, against 256 units and every capacitance that the extraction gives TOPP), `python3 -m pytest -s tests/test_linearity_bench.py -k extracted`.
+- The spread of the signed DNL at 127/128 over the 40 samples of the extracted cell in that run is 0.0224 LSB at tt, 0.0216 at ss and 0.0231 at ff, read from each run's command.log, against the predicted 0.0217 LSB. Its mean is -0.0005 LSB at each corner.
 - The spread of the signed DNL at 127/128 over 40 seeds of the schematic at tt is 0.0196 LSB against the 0.0217 LSB that `brusar size cdac` predicts (`python3 -m pytest -s tests/test_linearity_bench.py -k spread`).
 - The DNL code was checked on hand cases: one bit-7 unit missing from both arrays gives -1.0 LSB at 127/128, and from one array -0.5 LSB (tests/test_linearity.py).
 
