@@ -104,10 +104,10 @@ def draw_array(drawing, side, shift=None, drop=(), gap=False, nets=None):
         drawing.square("licon", centre((c, 0))[0], bottom + 250, 85)
 
 
-def build(path, **faults):
-    """Both arrays; faults are keyed by the side they apply to."""
+def build(path, sides=("P", "N"), **faults):
+    """Both arrays, or those named; faults are keyed by the side they apply to."""
     drawing = Drawing()
-    for side in ("P", "N"):
+    for side in sides:
         draw_array(drawing, side, **faults.get(side, {}))
     return drawing.write(path)
 
@@ -192,6 +192,12 @@ def test_only_the_bad_array_is_named(tmp_path, bad, good):
     assert all(finding.startswith(f"TOP{bad}: ") for finding in result.findings)
     assert (result.arrays[f"TOP{good}"].neighbours, result.arrays[f"TOP{good}"].ring) == (4, True)
     assert (result.arrays[f"TOP{bad}"].neighbours, result.arrays[f"TOP{bad}"].ring) == (3, False)
+
+
+@pytest.mark.parametrize("side, missing", [("P", "TOPN"), ("N", "TOPP")])
+def test_a_missing_array_fails(tmp_path, side, missing):
+    result = centroid.check(build(tmp_path / "cdac.gds", sides=(side,)))
+    assert result.findings == [f"{missing}: no array has its top plate on {missing}"]
 
 
 def test_bit_line_of_the_other_side_fails(tmp_path):

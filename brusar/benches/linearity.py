@@ -21,9 +21,9 @@ def weights(figures, vdd):
     found = {}
     for side in cdac.SIDES:
         for group in cdac.GROUPS:
-            net = cdac.bottom_net(side, group.name)
+            net = cdac.bottom_net(side, group.name).lower()
             found[(side, group.name)] = tuple(
-                (figures[f"{top}_{net.lower()}_after"] - figures[f"{top}_{net.lower()}_before"]) / vdd for top in ("p", "n"))
+                (figures[f"{top}_{net}_after"] - figures[f"{top}_{net}_before"]) / vdd for top in ("p", "n"))
     return found
 
 
@@ -49,7 +49,8 @@ def linearity_bench(header_path, netlist_path, vdd, folder, corner=""):
     if sizing.has_capacitors(netlist):
         sizes = cdac.read_sizes(SIZES)
         unit = kit.mim().capacitance(sizes["w"], sizes["l"])
-        figures["carry_units"] = max(max(equations.carry_errors(bits)) for bits in sizing.coupling(netlist).values()) / unit
+        carry = max(max(equations.carry_errors(bits)) for bits in sizing.coupling(netlist).values())
+        figures["carry_units"] = carry / unit
     return figures
 
 

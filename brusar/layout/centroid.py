@@ -313,6 +313,7 @@ def check(path, cell="cdac"):
         raise BrusarError(f"{path}: cell {cell} holds no capacitor array "
                           f"({len(units)} capm units, none with its top plate on {' or '.join(SIDES)})")
     result = Result(path, cell, findings=findings)
+    result.findings += [f"{name}: no array has its top plate on {name}" for name in SIDES if name not in arrays]
     tap = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["tap"])))
     tap.min_coherence = True
     for name, active in arrays.items():
