@@ -24,7 +24,7 @@ First review
      - Partly. doc/ci_cost.md holds the measured cost of every step that exists (29 core-minutes and 757 s on 8 cores for .ci/run with the comparator and the cdac cell). The layout faults are planted in the cdac cell. The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
-     - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.033 unit in `signoff sim signoff/sar8.toml linearity`). doc/cdac.md gives the coupling of each bit.
+     - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). doc/cdac.md gives the coupling of each bit.
    * - 5
      - The search was penalised only at the noise limit.
      - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
@@ -45,7 +45,7 @@ First review
      - Open. The switches work will cover it.
    * - 11
      - A 4.5 um pitch leaves no room for met3 between MIM units.
-     - Met3 is kept out of the array except the bottom plates, and the bit lines run on met1 under a met2 shield, so the pitch is 4.045 um for a 2.3 um unit. DRC of the cdac cell passes in `signoff run signoff/sar8.toml`. The area row is open until the top cell is drawn.
+     - Met3 is kept out of the array except the bottom plates, and the bit lines run on met1 under a met2 shield, so the pitch is 4.395 um for a 2.65 um unit. DRC of the cdac cell passes in `signoff run signoff/sar8.toml`. The area row is open until the top cell is drawn.
 
 Second review
 -------------

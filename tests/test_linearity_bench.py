@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from brusar import kit, linearity, ngspice
+from brusar import cdac, kit, linearity, ngspice
 from brusar.benches import BenchError
 from brusar.benches import linearity as bench
 from brusar.layout import cdac as cdac_layout
@@ -13,6 +13,7 @@ from brusar.layout import cdac as cdac_layout
 ROOT = bench.SIZES.parents[1]
 SCHEMATIC = ROOT / "cells" / "cdac.spice"
 TT = ngspice.Corner("tt", "tt", 1.2, 27)
+SIDE = 2.65  # the unit of cells/cdac.sizes.toml, which the hand figures below assume
 
 
 def write_header(folder, seed=None):
@@ -29,16 +30,20 @@ def with_top_plate_load(folder, farads):
     return path
 
 
+def test_the_hand_figures_assume_the_committed_unit():
+    assert cdac.read_sizes(bench.SIZES) == {"w": SIDE, "l": SIDE}
+
+
 @pytest.mark.ngspice
 def test_a_group_weight_matches_the_hand_calculation(tmp_path):
-    # bit 5, 32 units of (2.3 + 0.15)^2 um2 at 2 fF/um2 against 256 of them and 150 fF:
-    # 384.16 / (3073.28 + 150) = 0.119182 on TOPP, nothing on TOPN
+    # bit 5, 32 units of (2.65 + 0.15)^2 um2 at 2 fF/um2 against 256 of them and 150 fF:
+    # 501.76 / (4014.08 + 150) = 0.120497 on TOPP, nothing on TOPN
     netlist = with_top_plate_load(tmp_path, 150e-15)
     bench.linearity_bench(write_header(tmp_path), netlist, 1.2, tmp_path / "run", "tt")
     weights = linearity.read_weights(tmp_path / "run" / "weights.csv")
-    unit = kit.mim().capacitance(2.3, 2.3)
+    unit = kit.mim().capacitance(SIDE, SIDE)
     hand = 32 * unit / (256 * unit + 150e-15)
-    assert hand == pytest.approx(0.119182, abs=1e-6)
+    assert hand == pytest.approx(0.120497, abs=1e-6)
     assert weights[("P", "5")][0] == pytest.approx(hand, rel=1e-4)
     assert weights[("P", "5")][1] == pytest.approx(0.0, abs=1e-9)
     assert weights[("N", "5")][1] == pytest.approx(32 * unit / (256 * unit), rel=1e-4)
@@ -93,15 +98,15 @@ def test_every_net_steps_once_at_its_own_time():
 
 @pytest.mark.ngspice
 def test_the_spread_at_the_major_carry_matches_the_prediction(tmp_path):
-    # 40 samples of the schematic at tt against sqrt(255 / 2) x 0.47 % / 2.45 = 0.0217 LSB; the
+    # 40 samples of the schematic at tt against sqrt(255 / 2) x 0.47 % / 2.8 = 0.0190 LSB; the
     # spread of 40 samples is itself uncertain by about 11 %, so 30 % still catches a factor of sqrt(2)
     carries = []
     for seed in range(1001, 1041):
         header = write_header(tmp_path, seed=seed)
         found = bench.linearity_bench(header, SCHEMATIC, 1.2, tmp_path / f"run{seed}", "tt")
         carries.append(found["dnl_carry_lsb"])
-    predicted = math.sqrt(255 / 2) * kit.mim().sigma(2.3, 2.3)
-    assert predicted == pytest.approx(0.0217, abs=1e-4)
+    predicted = math.sqrt(255 / 2) * kit.mim().sigma(SIDE, SIDE)
+    assert predicted == pytest.approx(0.0190, abs=1e-4)
     spread = float(np.std(carries, ddof=1))
     print(f"sigma of DNL at 127/128 over 40 samples {spread:.4f} LSB, predicted {predicted:.4f} LSB")
     assert spread == pytest.approx(predicted, rel=0.3)
@@ -118,7 +123,7 @@ def test_an_extracted_group_weight_matches_the_hand_calculation(tmp_path):
                    capture_output=True)
     extracted = tmp_path / "build" / "extracted" / "cdac.spice"
 
-    unit = kit.mim().capacitance(2.3, 2.3)
+    unit = kit.mim().capacitance(SIDE, SIDE)
     units, others, group = 0, 0.0, 0.0
     for line in extracted.read_text().splitlines():
         words = line.split()

@@ -46,12 +46,45 @@ def test_matching_sets_the_unit_when_the_margin_is_large(tmp_path):
 
 def test_extracted_coupling_can_set_the_unit(tmp_path):
     # bit 7's lines 3 fF over the lower bits: 3 fF / 0.15 = 20 fF, sqrt(10) - 0.15 = 3.012 um
-    netlist = tmp_path / "cdac.spice"
-    netlist.write_text("* extracted\nC1 TOPP BP7A 3f\nC2 TOPN BN0 0.1f\nC3 BP7A VSS 1p\n")
+    netlist = extracted_array(tmp_path / "cdac.spice", 0.0)
+    netlist.write_text(netlist.read_text() + "C1 TOPP BP7A 3f\nC2 TOPN BN0 0.1f\nC3 BP7A VSS 1p\n")
     result = sizing.size(spec.read(SPEC), netlist)
     assert result.bounds["coupling"] == pytest.approx(math.sqrt(10) - 0.15, abs=1e-3)
     assert result.side == pytest.approx(3.05)
     assert result.carry_units["P"] == pytest.approx(3e-15 / result.unit_f)
+
+
+def extracted_array(path, own_fraction):
+    """Both arrays of 2.3 um units, with a parasitic from each top plate to VSS of own_fraction of Cs."""
+    cs = 256 * 2e-15 * 2.45 ** 2
+    lines = [f"X{side}{k} TOP{side} B{side}5 sky130_fd_pr__cap_mim_m3_1 l=2.3 w=2.3" for side in "PN" for k in range(256)]
+    lines += [f"C{side} TOP{side} VSS {own_fraction * cs:.6e}" for side in "PN"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_arrays_own_parasitic_takes_its_share_of_the_budget(tmp_path):
+    # 1 % of Cs drawn leaves 4 %: 150 fF / 0.04 = 3.75 pF, 14.65 fF a unit, sqrt(7.324) - 0.15 = 2.556 um
+    result = sizing.size(spec.read(SPEC), extracted_array(tmp_path / "cdac.spice", 0.01))
+    assert result.own_parasitic == pytest.approx(0.01)
+    assert result.bounds["parasitic"] == pytest.approx(2.556, abs=1e-3)
+    assert result.side == pytest.approx(2.6)
+    assert result.cp_f == pytest.approx(150e-15 + 0.01 * result.cs_f)
+
+
+def test_an_array_that_spends_the_whole_budget_fails(tmp_path):
+    with pytest.raises(BrusarError, match="5.01 % of Cs, the whole budget of 5 %"):
+        sizing.size(spec.read(SPEC), extracted_array(tmp_path / "cdac.spice", 0.0501))
+
+
+def test_the_larger_own_parasitic_of_the_two_sides_counts(tmp_path):
+    path = extracted_array(tmp_path / "cdac.spice", 0.01)
+    for first, second in (("P", "N"), ("N", "P")):
+        text = path.read_text().replace(f"C{first} TOP{first} VSS", f"C{first} TOP{first} VREFN")
+        lopsided = tmp_path / f"lopsided_{first}.spice"
+        lopsided.write_text(text + f"C{second}2 TOP{second} TOP{first} {0.01 * 256 * 2e-15 * 2.45 ** 2:.6e}\n")
+        assert sizing.read_extracted(lopsided).parasitic[second] == pytest.approx(2 * 0.01 * 256 * 2e-15 * 2.45 ** 2)
+        assert sizing.size(spec.read(SPEC), lopsided).own_parasitic == pytest.approx(0.02)
 
 
 def test_coupling_is_read_per_side_and_bit(tmp_path):
@@ -121,7 +154,8 @@ def test_the_command_writes_the_table_and_netlist(tmp_path, monkeypatch, capsys)
 
 def test_the_table_names_the_extracted_netlist_it_read(tmp_path, monkeypatch, capsys):
     (tmp_path / "cells").mkdir()
-    (tmp_path / "cdac.spice").write_text("C1 TOPP BP7A 0.5f\n")
+    netlist = extracted_array(tmp_path / "cdac.spice", 0.0)
+    netlist.write_text(netlist.read_text() + "C1 TOPP BP7A 0.5f\n")
     monkeypatch.chdir(tmp_path)
     assert cli.main(["size", "cdac", "--spec", str(SPEC), "--extracted", "cdac.spice"]) == 0
     assert "carry, extracted P 0.0416 units, N 0.0000 units" in capsys.readouterr().out
@@ -161,3 +195,17 @@ def test_a_table_without_its_command_line_fails(tmp_path):
 def test_the_placement_holds_every_group():
     found = cdac.counts(cdac.placement())
     assert found == {**{group.name: group.units for group in cdac.GROUPS}, cdac.TERMINATION: 1}
+
+
+def test_an_extracted_netlist_with_one_array_fails(tmp_path):
+    netlist = extracted_array(tmp_path / "cdac.spice", 0.01)
+    netlist.write_text("\n".join(line for line in netlist.read_text().splitlines() if "TOPN" not in line) + "\n")
+    with pytest.raises(BrusarError, match="a top plate without MIM units"):
+        sizing.size(spec.read(SPEC), netlist)
+
+
+def test_a_mim_unit_without_its_size_fails(tmp_path):
+    netlist = tmp_path / "cdac.spice"
+    netlist.write_text("X1 TOPP BP0 sky130_fd_pr__cap_mim_m3_1 w=2.3\nC1 TOPP VSS 1f\n")
+    with pytest.raises(BrusarError, match="line 1: a MIM unit without a w and l"):
+        sizing.read_extracted(netlist)

@@ -26,6 +26,8 @@ class Sizing:
     attenuation: float
     charge_c: float        # from VREFP per conversion, both arrays
     carry_units: dict      # worst carry error per side from the extracted array, if read
+    own_parasitic: float   # the extracted array's own top-plate parasitic against its Cs, if read
+    cp_f: float            # the whole top-plate parasitic
     vref: float
     temp_c: float
 
@@ -38,34 +40,58 @@ def has_capacitors(path):
     return any(line[:1] in ("C", "c") for line in Path(path).read_text().splitlines())
 
 
-def coupling(path):
-    """Bit-line-to-top-plate capacitance per side and bit, in F, from an extracted netlist."""
+@dataclass
+class Extracted:
+    coupling: dict   # F from each bit's bottom nets to its own top plate, per side, bits 0 to 7
+    parasitic: dict  # F from each top plate to every net that does not switch: VSS, VREFN, the other top plate
+    cs: dict         # F of the MIM units on each top plate, at the kit's nominal capacitance
+
+
+def read_extracted(path, mim=None):
+    """Coupling, parasitic and unit capacitance of each top plate in an extracted netlist."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise BrusarError(f"{path}: extracted netlist not found") from None
-    found = {side: [0.0] * 8 for side in cdac.SIDES}
+    mim = mim or kit.mim()
+    tops = {f"TOP{side}": side for side in cdac.SIDES}
+    found = Extracted({side: [0.0] * 8 for side in cdac.SIDES}, dict.fromkeys(cdac.SIDES, 0.0),
+                      dict.fromkeys(cdac.SIDES, 0.0))
     bit_of = {cdac.bottom_net(side, group.name): (side, group.bit) for side in cdac.SIDES for group in cdac.GROUPS}
     capacitors = 0
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or words[0][0] not in "Cc":
+        if not words:
+            continue
+        if words[0][0] in "Xx" and cdac.MODEL in words and words[1] in tops:
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            try:
+                found.cs[tops[words[1]]] += mim.capacitance(float(sizes["w"]), float(sizes["l"]))
+            except (KeyError, ValueError):
+                raise BrusarError(f"{path}, line {number}: a MIM unit without a w and l in um") from None
+        if words[0][0] not in "Cc":
             continue
         if len(words) < 4:
             raise BrusarError(f"{path}, line {number}: a capacitor needs two nodes and a value")
         capacitors += 1
         value = _capacitance(words[3], path, number)
-        nodes = {words[1], words[2]}
-        for side in cdac.SIDES:
-            top = f"TOP{side}"
-            if top in nodes:
-                other = (nodes - {top}).pop() if len(nodes) == 2 else top
-                if other in bit_of and bit_of[other][0] == side:
-                    found[side][bit_of[other][1]] += value
+        for top, side in tops.items():
+            if top not in words[1:3]:
+                continue
+            other = words[2] if words[1] == top else words[1]
+            if other in bit_of and bit_of[other][0] == side:
+                found.coupling[side][bit_of[other][1]] += value
+            elif other not in bit_of:
+                found.parasitic[side] += value
     if capacitors == 0:
         raise BrusarError(f"{path}: no capacitor found, so the coupling can't be read")
     return found
+
+
+def coupling(path):
+    """Bit-line-to-top-plate capacitance per side and bit, in F, from an extracted netlist."""
+    return read_extracted(path).coupling
 
 
 def _capacitance(text, path, number):
@@ -93,22 +119,32 @@ def size(spec, extracted=None):
     sigma_unit = 0.5 / inputs["dnl_sigmas"] / equations.dnl_sigma_carry(1.0, spec.bits)
     bounds["matching"] = mim.mismatch / sigma_unit - mim.dw
 
-    # top-plate parasitic
-    cp = inputs["fixed_parasitic_ff"] * 1e-15
-    bounds["parasitic"] = side_for(equations.cs_for_parasitic(cp, inputs["parasitic_fraction"]) / UNITS, mim)
-
-    # coupling of the drawn array, as extracted
-    carries = {}
+    # coupling and parasitic of the drawn array, as extracted
+    carries, own = {}, 0.0
     if extracted is not None:
-        for side, bits in coupling(extracted).items():
+        drawn = read_extracted(extracted, mim)
+        for side, bits in drawn.coupling.items():
             carries[side] = max(equations.carry_errors(bits))
         bounds["coupling"] = side_for(max(carries.values()) / inputs["carry_units"], mim)
+        if not all(drawn.cs.values()):
+            raise BrusarError(f"{extracted}: a top plate without MIM units")
+        own = max(drawn.parasitic[side] / drawn.cs[side] for side in cdac.SIDES)
+
+    # top-plate parasitic
+    # The array's own share grows with the array, so only what is left of the budget holds the fixed part.
+    fixed = inputs["fixed_parasitic_ff"] * 1e-15
+    left = inputs["parasitic_fraction"] - own
+    if left <= 0:
+        raise BrusarError(f"{extracted}: the array's own top-plate parasitic is {100 * own:.2f} % of Cs, "
+                          f"the whole budget of {100 * inputs['parasitic_fraction']:g} %")
+    bounds["parasitic"] = side_for(equations.cs_for_parasitic(fixed, left) / UNITS, mim)
 
     grid = inputs["grid_um"]
     side = math.ceil(round(max(bounds.values()) / grid, 6)) * grid
     side = round(side, 6)
     unit = mim.capacitance(side, side)
     sigma = mim.sigma(side, side)
+    cp = fixed + own * UNITS * unit
     units = [group_units(bit) for bit in range(spec.bits)]
     return Sizing(side=side, bounds=bounds, unit_f=unit, cs_f=UNITS * unit, sigma_unit=sigma,
                   sigma_dnl_lsb=equations.dnl_sigma_carry(sigma, spec.bits),
@@ -116,7 +152,7 @@ def size(spec, extracted=None):
                   attenuation=equations.attenuation(UNITS * unit, cp),
                   charge_c=equations.reference_charge(units, unit, cp, spec.vdd, spec.bits),
                   carry_units={side_name: value / unit for side_name, value in carries.items()},
-                  vref=spec.vdd, temp_c=hottest.temp)
+                  own_parasitic=own if extracted is not None else None, cp_f=cp, vref=spec.vdd, temp_c=hottest.temp)
 
 
 def group_units(bit):
@@ -130,15 +166,17 @@ def report(sizing, rate_hz):
              f"sigma of a unit   {100 * sizing.sigma_unit:.3f} %",
              f"DNL at 127/128    sigma {sizing.sigma_dnl_lsb:.4f} LSB",
              f"kT/C              {sizing.ktc_lsb:.4f} LSB rms at {sizing.temp_c:g} C",
-             f"attenuation a     {sizing.attenuation:.4f}",
+             f"attenuation a     {sizing.attenuation:.4f} with Cp {sizing.cp_f * 1e15:.1f} fF",
              f"reference charge  {sizing.charge_c * 1e12:.3f} pC per conversion, "
              f"{sizing.charge_c * sizing.vref * 1e12:.3f} pJ, {sizing.charge_c * rate_hz * 1e6:.3f} uA at "
              f"{rate_hz / 1e6:g} MS/s"]
     if sizing.carry_units:
         lines.append("carry, extracted " + ", ".join(f"{side} {value:.4f} units"
                                                     for side, value in sizing.carry_units.items()))
+        lines.append(f"Cp of the array   {100 * sizing.own_parasitic:.2f} % of Cs, extracted")
     else:
         lines.append("carry, extracted not evaluated: no extracted netlist was read")
+        lines.append("Cp of the array   not evaluated: no extracted netlist was read")
     return "\n".join(lines) + "\n"
 
 
