@@ -13,7 +13,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 
 Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
-`brusar size cdac --spec specs/sar8_1v2.toml` sizes the CDAC's unit and rewrites cells/cdac.sizes.toml and cells/cdac.spice; doc/cdac.md gives its figures.
+`brusar size cdac --spec specs/sar8_1v2.toml --extracted build/extracted/cdac.spice` sizes the CDAC's unit from the spec file and the extracted cell (`make extract` writes it), and rewrites cells/cdac.sizes.toml and cells/cdac.spice. doc/cdac.md gives its figures.
 
 ## Sign-off
 

@@ -37,7 +37,7 @@ From `signoff run signoff/sar8.toml` (noise and offset) and `signoff sim signoff
 
 | Figure | tt | ss | ff | Limit or target |
 |---|---|---|---|---|
-| noise_lsb (LSB rms) | 0.017 | 0.021 | 0.014 | 0.3 (limit), 0.2 (target) |
+| noise_lsb (LSB rms) | 0.014 | 0.021 | 0.017 | 0.3 (limit), 0.2 (target) |
 | offset_mv, worst of 40 samples | 5.17 | 5.52 | 4.92 | 3 (stretch row and target) |
 | decision_ns at 0.5 LSB | 1.74 | 2.32 | 1.25 | 5 (target) |
 | kickback_lsb on 2.4 pF | 0.17 | 0.16 | 0.17 | none |
