@@ -2,8 +2,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from brusar.errors import BrusarError, load_toml
 
 ROWS = COLUMNS = 16
@@ -110,11 +108,8 @@ def written_by(path):
     return match[1]
 
 
-def render(sizes, command):
-    """The cdac schematic: every unit its own instance, so that no m= is needed."""
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+def schematic(sizes, command):
+    """What the cdac template takes: every unit its own instance, so that no m= is needed."""
     groups = [(group.name, group.units) for group in GROUPS] + [(TERMINATION, 1)]
-    return environment.get_template("cdac.spice.j2").render(
-        command=command, ports=ports(), sides=SIDES, groups=groups, bottom=bottom_net, model=MODEL,
-        w=f"{sizes['w']:g}", l=f"{sizes['l']:g}", dummies=2 * (ROWS + COLUMNS) + 4)
+    return dict(command=command, ports=ports(), sides=SIDES, groups=groups, bottom=bottom_net, model=MODEL,
+                w=f"{sizes['w']:g}", l=f"{sizes['l']:g}", dummies=2 * (ROWS + COLUMNS) + 4)

@@ -14,11 +14,12 @@ CELLS = {
 def render(cell, size_table):
     """The cell's schematic netlist, from its template and size table."""
     if cell == "cdac":
-        return cdac.render(cdac.read_sizes(size_table), cdac.written_by(size_table))
-    devices = sizes.read(size_table, CELLS[cell])
+        values = cdac.schematic(cdac.read_sizes(size_table), cdac.written_by(size_table))
+    else:
+        values = sizes.read(size_table, CELLS[cell])
     environment = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{cell}.spice.j2").render(**devices)
+    return environment.get_template(f"{cell}.spice.j2").render(**values)
 
 
 def write(cell, root="."):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from brusar import cdac, cli, spec
+from brusar import cdac, cli, netlist, spec
 from brusar.errors import BrusarError
 from brusar.sizing import cdac as sizing
 
@@ -170,7 +170,7 @@ def test_a_missing_spec_file_is_named(tmp_path, capsys):
 
 def test_the_committed_netlist_is_the_table_rendered():
     table = ROOT / "cells" / "cdac.sizes.toml"
-    assert cdac.render(cdac.read_sizes(table), cdac.written_by(table)) == (ROOT / "cells" / "cdac.spice").read_text()
+    assert netlist.render("cdac", table) == (ROOT / "cells" / "cdac.spice").read_text()
 
 
 @pytest.mark.parametrize("text, message", [

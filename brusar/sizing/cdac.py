@@ -10,7 +10,6 @@ from brusar.layout import cdac as drawing
 COMMAND = "brusar size cdac --spec {spec}"
 UNITS = 2 ** 8  # per side, the terminating unit included
 SIZES = Path("cells/cdac.sizes.toml")
-EXTRACTED = Path("build/extracted/cdac.spice")
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
