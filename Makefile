@@ -1,7 +1,10 @@
 PYTHON ?= python3
 CELLS = comparator cdac
 
-.PHONY: setup cells layout extract benches test verify signoff clean
+# the tests read the reduced grid at tt; a change of the kit table or the sweep rebuilds it
+REDUCED_TABLES = build/tables/sky130/reduced/built
+
+.PHONY: setup cells layout extract benches tables test verify signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -19,7 +22,13 @@ extract: cells layout
 benches: cells layout
 	for bench in comparator_noise comparator_offset comparator_timing linearity; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
-test: setup
+$(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py
+	$(PYTHON) -m brusar.cli tables --grid reduced --corners tt
+	touch $@
+
+tables: setup $(REDUCED_TABLES)
+
+test: setup tables
 	$(PYTHON) -m pytest
 
 verify: cells

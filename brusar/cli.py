@@ -22,6 +22,21 @@ def main(argv=None):
     sized.add_argument("--spec", default="specs/sar8_1v2.toml")
     sized.add_argument("--extracted", help="extracted netlist whose bit-line coupling bounds the unit")
 
+    tabled = commands.add_parser("tables", help="gm/ID tables and Pelgrom coefficients of the kit's devices")
+    tabled.add_argument("action", nargs="?", default="build", choices=["build", "accuracy", "benchmark", "offset"],
+                        help="build the tables (default), compare them with ngspice, time them, "
+                             "or predict the comparator pair's offset")
+    tabled.add_argument("--spec", default="specs/sar8_1v2.toml")
+    tabled.add_argument("--devices", help="comma-separated devices (default every device of the kit table)")
+    tabled.add_argument("--corners", help="comma-separated corners (default the spec file's)")
+    tabled.add_argument("--temps", help="comma-separated temperatures in C (default each corner's own)")
+    tabled.add_argument("--grid", default="full", choices=["full", "reduced"])
+    tabled.add_argument("--out", default="build/tables")
+    tabled.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, one thread each")
+    tabled.add_argument("--samples", type=int, default=20, help="benchmark: bias points run one process each")
+    tabled.add_argument("--results", default="build/verify/comparator/results.csv",
+                        help="offset: the results of brusar verify comparator")
+
     checked = commands.add_parser("verify", help="run a cell's benches over the spec's corners on its schematic")
     checked.add_argument("cell", choices=sorted(verify.BENCHES))
     checked.add_argument("--spec", default="specs/sar8_1v2.toml")
@@ -43,6 +58,9 @@ def main(argv=None):
             print(sizing.report(result, chip.sample_rate_hz), end="")
             for path in sizing.write(result, arguments.spec, extracted=arguments.extracted):
                 print(f"wrote {path}")
+        elif arguments.command == "tables":
+            from brusar import tablecheck
+            return tablecheck.main(arguments)
         elif arguments.command == "verify":
             out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)
             print((out / "summary.md").read_text(), end="")

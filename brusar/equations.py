@@ -152,3 +152,14 @@ def conversion_charge(code, units, cu, cp, vref, bits=8):
 def reference_charge(units, cu, cp, vref, bits=8):
     """Charge from VREFP per conversion, averaged over inputs at every code centre."""
     return sum(conversion_charge(code, units, cu, cp, vref, bits) for code in range(2 ** bits)) / 2 ** bits
+
+
+def pair_offset(avt_mv_um, abeta_pct_um, w, l, gm_id):
+    """Sigma of a differential pair's input offset in mV from its Pelgrom coefficients.
+
+    The current-factor term is referred to the input through ID/gm.
+    """
+    area = math.sqrt(w * l)
+    threshold = avt_mv_um / area
+    factor = 1e3 * (abeta_pct_um / 100 / area) / gm_id
+    return math.hypot(threshold, factor)

@@ -5,9 +5,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from brusar.errors import BrusarError
+from brusar.errors import BrusarError, load_toml
 
-KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
+KITS = Path(__file__).parent / "kits"
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -31,14 +31,27 @@ class Corner:
     cap: str = "typ"
 
 
+def kits():
+    return sorted(path.stem for path in KITS.glob("*.toml"))
+
+
+def kit_table(kit="sky130"):
+    """The kit's own table (library, devices, grids) and its path."""
+    if kit not in kits():
+        raise NgspiceError(f"kit {kit!r} is not one of {kits()}")
+    path = KITS / f"{kit}.toml"
+    return path, load_toml(path, "kit table")
+
+
 def kit_library(kit="sky130"):
     """The kit's combined model library, or an error that names what is missing."""
-    if kit not in KITS:
-        raise NgspiceError(f"kit {kit!r} is not one of {sorted(KITS)}")
+    where, table = kit_table(kit)
+    if not isinstance(table.get("library"), str):
+        raise NgspiceError(f"{where}: library is missing or not a string")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NgspiceError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(root) / KITS[kit]
+    path = Path(root) / table["library"]
     if not path.is_file():
         raise NgspiceError(f"the {kit} model library {path} does not exist")
     return path
@@ -49,7 +62,8 @@ def section(library, name):
     text = library.read_text()
     match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
     if not match:
-        raise NgspiceError(f"{library} has no section {name}")
+        known = re.findall(r"^\.lib (\S+)[ \t]*$", text, re.M)
+        raise NgspiceError(f"{library} has no section {name}; it has {', '.join(known)}")
     cards = []
     for line in match[1].splitlines():
         words = line.split()
