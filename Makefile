@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CELLS = comparator cdac
 
-# the tests read the reduced grid at tt; a change of the kit table or the sweep rebuilds it
+# the tests read the reduced grid at tt, and the comparator's hand sizing and offset estimate read it
+# at every corner of the spec file; a change of the kit table or the sweep rebuilds it
 REDUCED_TABLES = build/tables/sky130/reduced/built
 
 .PHONY: setup cells layout extract benches tables test verify signoff clean
@@ -22,8 +23,8 @@ extract: cells layout
 benches: cells layout
 	for bench in comparator_noise comparator_offset comparator_timing linearity; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
-$(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py
-	$(PYTHON) -m brusar.cli tables --grid reduced --corners tt
+$(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
+	$(PYTHON) -m brusar.cli tables --grid reduced
 	touch $@
 
 tables: setup $(REDUCED_TABLES)

@@ -19,6 +19,7 @@ Vdiff din 0 pwl(0 {{ setup }} {{ 1.5 * reset + evaluate }} {{ setup }} {{ 1.5 * 
 Ep inp cm din 0 0.5
 En inn cm din 0 -0.5
 
+{%- if control | default(true) %}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,4 +27,5 @@ save v(clk) v(xdut.xp) v(xdut.xn) v(xdut.op) v(xdut.on){% for probe in probes %}
 tran {{ edge / 10 }} {{ 2 * (evaluate + reset) }}
 wrdata integration.txt v(clk) v(xdut.xp) v(xdut.xn) v(xdut.op) v(xdut.on){% for probe in probes %} {{ probe }}{% endfor %}
 .endc
+{%- endif %}
 .end

@@ -1,5 +1,6 @@
 * comparator tail and input pair at the integration-phase bias
 .include "{{ header }}"
+{{ extra | default("") }}
 .param sigma={{ sigma }}
 
 * TAIL AND INPUT PAIR
@@ -32,6 +33,7 @@ Hout out 0 poly(2) Vdp Vdn 0 1k -1k
 Rfilter out outf {{ rfilter }} noisy=0
 Cfilter outf 0 {{ cfilter }}
 
+{%- if control | default(true) %}
 .control
 {%- if transient %}
 set wr_singlescale
@@ -53,4 +55,5 @@ setplot noise1
 wrdata static.txt inoise_spectrum
 {%- endif %}
 .endc
+{%- endif %}
 .end

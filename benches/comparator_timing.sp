@@ -36,6 +36,7 @@ Vdiff din 0 pwl(0 {{ inputs[0][1] }}
 Ebias_p biasp cm din 0 0.5
 Ebias_n biasn cm din 0 -0.5
 
+{%- if control | default(true) %}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,4 +44,5 @@ save v(clk) v(outp) v(outn) v(inp) v(inn)
 tran {{ max_step }} {{ stop }}
 wrdata timing.txt v(clk) v(outp) v(outn) v(inp) v(inn)
 .endc
+{%- endif %}
 .end

@@ -18,9 +18,13 @@ def main(argv=None):
     drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
 
     sized = commands.add_parser("size", help="size a cell and write its size table and netlist")
-    sized.add_argument("cell", choices=["cdac"])
+    sized.add_argument("cell", choices=["cdac", "comparator"])
     sized.add_argument("--spec", default="specs/sar8_1v2.toml")
-    sized.add_argument("--extracted", help="extracted netlist whose bit-line coupling bounds the unit")
+    sized.add_argument("--extracted", help="cdac: extracted netlist whose bit-line coupling bounds the unit")
+    sized.add_argument("--trials", type=int, default=150, help="comparator: finished trials of the study")
+    sized.add_argument("--seed", type=int, default=11, help="comparator: the TPE sampler's seed")
+    sized.add_argument("--storage", default="sqlite:///build/sizing/comparator.db",
+                       help="comparator: Optuna RDB storage URL of the study")
 
     tabled = commands.add_parser("tables", help="gm/ID tables and Pelgrom coefficients of the kit's devices")
     tabled.add_argument("action", nargs="?", default="build", choices=["build", "accuracy", "benchmark", "offset"],
@@ -41,6 +45,10 @@ def main(argv=None):
     checked.add_argument("cell", choices=sorted(verify.BENCHES))
     checked.add_argument("--spec", default="specs/sar8_1v2.toml")
     checked.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, one thread each")
+    checked.add_argument("--record", action="store_true",
+                         help="comparator: only simulate the sizing record's worst figures again")
+    checked.add_argument("--extracted", help="comparator: simulate the record's figures on this extracted netlist "
+                                             "and print them beside the search's")
 
     arguments = parser.parse_args(argv)
     try:
@@ -51,6 +59,13 @@ def main(argv=None):
             generator = {"cdac": cdac, "comparator": comparator}[arguments.cell]
             print(generator.write(arguments.sizes or f"cells/{arguments.cell}.sizes.toml",
                                   arguments.out or f"build/layout/{arguments.cell}.gds"))
+        elif arguments.command == "size" and arguments.cell == "comparator":
+            from brusar.sizing import comparator as sizing
+            chip = spec.read(arguments.spec)
+            result = sizing.search(chip, arguments.trials, arguments.seed, arguments.storage)
+            print(sizing.report(result), end="")
+            for path in sizing.write(result, arguments.spec):
+                print(f"wrote {path}")
         elif arguments.command == "size":
             from brusar.sizing import cdac as sizing
             chip = spec.read(arguments.spec)
@@ -62,7 +77,23 @@ def main(argv=None):
             from brusar import tablecheck
             return tablecheck.main(arguments)
         elif arguments.command == "verify":
-            out, missed = verify.verify(arguments.cell, spec.read(arguments.spec), jobs_count=arguments.jobs)
+            chip = spec.read(arguments.spec)
+            if arguments.cell == "comparator" and arguments.extracted:
+                from brusar import resimulate
+                print(resimulate.extracted(chip, arguments.extracted, jobs_count=arguments.jobs), end="")
+                return 0
+            if arguments.cell == "comparator":
+                from brusar import resimulate
+                record, found, _, rejected = resimulate.check(chip, jobs_count=arguments.jobs)
+                print(f"sizing record {resimulate.RECORD} simulated again:")
+                print(resimulate.table(record, found), end="")
+                for message in rejected:
+                    print(f"brusar: sizing rejected, {message}", file=sys.stderr)
+                if rejected:
+                    return 1
+                if arguments.record:
+                    return 0
+            out, missed = verify.verify(arguments.cell, chip, jobs_count=arguments.jobs)
             print((out / "summary.md").read_text(), end="")
             print(f"results in {out / 'results.csv'}")
             for bench, name, corner, seed, value, verdict in missed:

@@ -1,5 +1,7 @@
 import math
 
+from scipy import integrate, special
+
 BOLTZMANN = 1.380649e-23
 ZERO_C = 273.15
 
@@ -44,6 +46,18 @@ def integration_gain(gm_over_id, dv):
 
 def regeneration_tau(c_out, gm_latch):
     return c_out / gm_latch
+
+
+def regeneration_tau_for(t_decision, t_int, gain, v_in, v_swing):
+    """The largest regeneration time constant that still decides v_in within t_decision."""
+    if t_decision <= t_int:
+        raise ValueError(f"the integration alone ({t_int:.3g} s) takes the whole decision time")
+    return (t_decision - t_int) / math.log(v_swing / (gain * abs(v_in)))
+
+
+def reset_width(ron_um, c, t_reset, level):
+    """Width in um of a reset device of ron_um ohm um that charges c to level of VDD within t_reset."""
+    return ron_um * c * math.log(1 / (1 - level)) / t_reset
 
 
 def decision_time(t_int, tau, gain, v_in, v_swing):
@@ -163,3 +177,27 @@ def pair_offset(avt_mv_um, abeta_pct_um, w, l, gm_id):
     threshold = avt_mv_um / area
     factor = 1e3 * (abeta_pct_um / 100 / area) / gm_id
     return math.hypot(threshold, factor)
+
+
+# OFFSET
+
+def comparator_offset(avt_mv_um, abeta_pct_um, pair_w, pair_l, gm_id, latch_w, latch_l, dv):
+    """Sigma in mV of a StrongARM's input offset: the pair's, and the latch NMOS pair's threshold
+    mismatch referred to the input through the integration's gain (gm/ID) dV.
+
+    The latch PMOS pair turns on only once op and on have fallen by a threshold, when the
+    imbalance has grown further, so it is left out.
+    """
+    latch = avt_mv_um / math.sqrt(latch_w * latch_l) / integration_gain(gm_id, dv)
+    return math.hypot(pair_offset(avt_mv_um, abeta_pct_um, pair_w, pair_l, gm_id), latch)
+
+
+def pair_area_for_offset(avt_mv_um, abeta_pct_um, gm_id, sigma_mv):
+    """Gate area in um2 a side that holds a pair's offset sigma to sigma_mv; the inverse of pair_offset."""
+    return (avt_mv_um ** 2 + (10 * abeta_pct_um / gm_id) ** 2) / sigma_mv ** 2
+
+
+def expected_largest(n):
+    """Expected largest |x| of n samples of a standard normal x."""
+    value, _ = integrate.quad(lambda x: 1 - special.erf(x / math.sqrt(2)) ** n, 0, math.inf)
+    return value

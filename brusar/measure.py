@@ -145,8 +145,7 @@ def count_ones(samples, levels, vdd, where="noise"):
             for level in names}
 
 
-def fit_gaussian(inputs, ones, totals, where="noise"):
-    """Maximum-likelihood (mu, sigma) of P(one) = Phi((input - mu) / sigma)."""
+def _counts(inputs, ones, totals, where):
     x = np.asarray(inputs, dtype=float)
     k = np.asarray(ones, dtype=float)
     n = np.asarray(totals, dtype=float)
@@ -158,6 +157,12 @@ def fit_gaussian(inputs, ones, totals, where="noise"):
         raise MeasureError(f"{where}: no level has both decisions, so the levels are too coarse for the noise")
     if np.all(k == 0) or np.all(k == n):
         raise MeasureError(f"{where}: every decision has one sign, so the levels miss the trip point")
+    return x, k, n
+
+
+def fit_gaussian(inputs, ones, totals, where="noise"):
+    """Maximum-likelihood (mu, sigma) of P(one) = Phi((input - mu) / sigma)."""
+    x, k, n = _counts(inputs, ones, totals, where)
     scale = float(np.ptp(x)) or 1.0
 
     def cost(parameters):
@@ -175,6 +180,29 @@ def fit_gaussian(inputs, ones, totals, where="noise"):
     if sigma > 10 * scale:
         raise MeasureError(f"{where}: the fitted sigma {sigma:.3g} V is far wider than the levels")
     return float(mu * scale), float(sigma)
+
+
+def sigma_error(inputs, ones, totals, mu, sigma, where="noise"):
+    """Standard error of the fitted sigma, from the observed information of the likelihood at (mu, sigma)."""
+    x, k, n = _counts(inputs, ones, totals, where)
+    if not (math.isfinite(mu) and math.isfinite(sigma)) or sigma <= 0:
+        raise MeasureError(f"{where}: the fit (mu {mu!r}, sigma {sigma!r}) is garbled")
+
+    # analytic Hessian of the log-likelihood, through z = (x - mu) / sigma
+    z = (x - mu) / sigma
+    log_density = -z * z / 2 - math.log(math.sqrt(2 * math.pi))
+    above = np.exp(log_density - special.log_ndtr(z))  # phi(z) / Phi(z)
+    below = np.exp(log_density - special.log_ndtr(-z))  # phi(z) / (1 - Phi(z))
+    slope = k * above - (n - k) * below
+    curvature = -k * above * (z + above) - (n - k) * below * (below - z)
+    information = -np.array([
+        [np.sum(curvature), np.sum(curvature * z + slope)],
+        [np.sum(curvature * z + slope), np.sum(curvature * z * z + 2 * slope * z)],
+    ]) / sigma ** 2
+
+    if not np.all(np.isfinite(information)) or information[0, 0] <= 0 or np.linalg.det(information) <= 0:
+        raise MeasureError(f"{where}: the likelihood is not curved at the fit, so sigma has no standard error")
+    return float(math.sqrt(np.linalg.inv(information)[1, 1]))
 
 
 # OFFSET SEARCH
@@ -197,6 +225,23 @@ def decision_time(t, clk, rising_output, vdd, start, stop, where="timing"):
     t_clock = crossing(t, clk, vdd / 2, True, start, stop, where=f"{where}: CLK")
     t_out = crossing(t, rising_output, vdd / 2, True, t_clock, stop, where=where)
     return t_out - t_clock
+
+
+def supply_energy(t, branch_current, vdd, start, stop, where="energy"):
+    """Energy that VDD delivers over [start, stop], from the branch current of its source.
+
+    ngspice gives a source that delivers power a negative branch current.
+    """
+    w = _checked(where, t=t, current=branch_current)
+    inside = (w["t"] >= start) & (w["t"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{where}: fewer than two samples of the supply current between "
+                           f"{start:.4g} and {stop:.4g} s")
+    grid = np.concatenate(([start], w["t"][inside], [stop]))
+    charge = -float(np.trapezoid(np.interp(grid, w["t"], w["current"]), grid))
+    if not charge > 0:
+        raise MeasureError(f"{where}: VDD delivers no charge between {start:.4g} and {stop:.4g} s")
+    return vdd * charge
 
 
 def kickback(t, inp, inn, start, stop, where="timing"):

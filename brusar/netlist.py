@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from brusar import cdac, sizes
+from brusar.errors import BrusarError
 
 CELLS = {
     "cdac": [],
@@ -17,9 +18,30 @@ def render(cell, size_table):
         values = cdac.schematic(cdac.read_sizes(size_table), cdac.written_by(size_table))
     else:
         values = sizes.read(size_table, CELLS[cell])
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(f"{cell}.spice.j2").render(**values)
+    return environment().get_template(f"{cell}.spice.j2").render(**values)
+
+
+def environment():
+    made = jinja2.Environment(loader=jinja2.PackageLoader("brusar", "templates"), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+    made.globals["junctions"] = sizes.junctions
+    return made
+
+
+def with_wiring(text, allowance):
+    """A netlist with a capacitor to VSS on each node of allowance {node: farads} before its first .ends.
+
+    The search and the check of its record simulate with this allowance for the layout's wiring;
+    the cell's own netlist, which LVS reads, has none.
+    """
+    lines = text.splitlines(keepends=True)
+    ends = next((i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"), None)
+    if ends is None:
+        raise BrusarError("the netlist has no .ends, so the wiring allowance has no subcircuit to go in")
+    if not allowance:
+        return text
+    added = ["* WIRING ALLOWANCE\n"] + [f"Cwire_{node} {node} VSS {value:g}\n" for node, value in allowance.items()]
+    return "".join(lines[:ends] + added + lines[ends:])
 
 
 def write(cell, root="."):

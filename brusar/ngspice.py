@@ -1,9 +1,13 @@
+import ctypes
+import ctypes.util
 import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from brusar.errors import BrusarError, load_toml
 
@@ -146,3 +150,104 @@ def run(deck, folder, name, corner="", expect=()):
     if done.returncode != 0:
         raise NgspiceError(f"{where}: ngspice exited with {done.returncode}; see {folder / (name + '.out')}")
     return figures(text, expect, where)
+
+
+# SHARED LIBRARY
+
+class _Vector(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.POINTER(ctypes.c_double)),
+                ("length", ctypes.c_int)]
+
+
+_PRINTED = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXITED = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Shared:
+    """libngspice in this process, whose loaded decks change by alterparam and reset.
+
+    The library keeps one global state, so a process holds one Shared; parallel corners
+    take one process each.
+    """
+    _loaded = None
+
+    def __init__(self, folder, corner=""):
+        if Shared._loaded is not None:
+            raise NgspiceError("this process already holds a libngspice session")
+        found = ctypes.util.find_library("ngspice")
+        if not found:
+            raise NgspiceError("libngspice is not installed, so candidates can't be kept loaded")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = corner
+        self.lines = []
+        self.circuits = []
+        self.exited = None
+        self.library = ctypes.CDLL(found)
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._printed = _PRINTED(self._print)
+        self._status = _PRINTED(lambda text, ident, user: 0)
+        self._exited = _EXITED(self._exit)
+        os.environ.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+        self.library.ngSpice_Init(self._printed, self._status, self._exited, None, None, None, None)
+        Shared._loaded = self
+        self.log = open(self.folder / "shared.out", "w")
+        for line in STARTUP:
+            self.command(line)
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text, where=None):
+        """Run one command; its printed lines, or an error that names the command and the line."""
+        if self.exited is not None:
+            raise NgspiceError(f"libngspice has exited with {self.exited}; see {self.folder / 'shared.out'}")
+        start = len(self.lines)
+        failed = self.library.ngSpice_Command(text.encode())
+        printed = self.lines[start:]
+        self.log.write(f"> {text}\n" + "".join(line + "\n" for line in printed))
+        self.log.flush()
+        where = where or f"{self.folder} at corner {self.corner or 'none'}: {text}"
+        trouble("\n".join(printed), where)
+        if failed or self.exited is not None:
+            raise NgspiceError(f"{where}: the command failed; see {self.folder / 'shared.out'}")
+        return printed
+
+    def load(self, deck, name):
+        """Write a deck into the folder and load it; a session holds one circuit."""
+        if self.circuits:
+            raise NgspiceError(f"{self.folder}: {self.circuits[0]} is loaded already; a session holds one circuit")
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.command(f"source {path}", where=f"{path} at corner {self.corner or 'none'}")
+        self.command("destroy all")
+        self.circuits.append(name)
+        return path
+
+    def reset(self):
+        """Reset the loaded circuit, so that the parameters' new values reach its devices."""
+        self.command("reset")
+
+    def vector(self, name):
+        """A vector of the current plot, real or complex, as a numpy array."""
+        found = self.library.ngGet_Vec_Info(name.encode())
+        if not found:
+            raise NgspiceError(f"{self.folder} at corner {self.corner or 'none'}: no vector {name}")
+        vector = found.contents
+        if vector.length < 1:
+            raise NgspiceError(f"{self.folder} at corner {self.corner or 'none'}: vector {name} is empty")
+        if vector.real:
+            return np.ctypeslib.as_array(vector.real, shape=(vector.length,)).copy()
+        pairs = np.ctypeslib.as_array(vector.complex, shape=(vector.length, 2)).copy()
+        return pairs[:, 0] + 1j * pairs[:, 1]

@@ -5,6 +5,7 @@ from brusar.errors import BrusarError, load_toml
 MODELS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
 MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
 MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+STRIP = 0.29  # um, a source or drain strip between two gates: a licon and 0.06 to the gate each side
 
 
 class Device:
@@ -44,3 +45,17 @@ def read(path, required=()):
         if name not in devices:
             raise BrusarError(f"{path}: the table {name} is missing")
     return devices
+
+
+def junctions(device):
+    """ad, as, pd and ps of one finger: half of the strip on each side, which it shares with its neighbour.
+
+    The end strips of a row are whole, so this is a little short of what extraction finds. A
+    device whose width is an ngspice parameter gets expressions of that parameter.
+    """
+    if isinstance(device.w, str):
+        w = device.w.strip("{}")
+        area, perimeter = f"{{{STRIP / 2:g}*{w}}}", f"{{{w}+{STRIP:g}}}"
+    else:
+        area, perimeter = f"{round(device.w * STRIP / 2, 6):g}", f"{round(device.w + STRIP, 6):g}"
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,6 +35,7 @@ class Spec:
     limits: dict
     targets: dict
     cdac: dict
+    comparator: dict
 
     def corner(self, name):
         for corner in self.corners:
@@ -92,7 +94,8 @@ def read(path):
     path = Path(path)
     table = load_toml(path, "spec file")
 
-    _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets", "cdac"}, "", path)
+    _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets", "cdac",
+                   "comparator"}, "", path)
     corners = []
     for index, entry in enumerate(_get(table, "corner", list, "", path)):
         where = f"corner[{index}]."
@@ -112,22 +115,24 @@ def read(path):
                 1e6 * _get(table, "sample_rate_msps", float, "", path), tuple(corners),
                 _bounds(_get(table, "limits", dict, "", path), "limits", path),
                 _bounds(_get(table, "targets", dict, "", path), "targets", path),
-                _cdac(table.get("cdac", {}), path))
+                _inputs(table.get("cdac", {}), "cdac", CDAC_KEYS, path),
+                _inputs(table.get("comparator", {}), "comparator", COMPARATOR_KEYS, path))
 
 
 CDAC_KEYS = ("ktc_noise_lsb", "dnl_sigmas", "carry_units", "parasitic_fraction", "fixed_parasitic_ff", "grid_um")
+COMPARATOR_KEYS = ("input_ff", "wiring_xp_ff", "wiring_op_ff", "wiring_tail_ff", "wiring_input_ff")
 
 
-def _cdac(table, path):
-    """The CDAC's design inputs; every one must be a positive number."""
+def _inputs(table, section, keys, path):
+    """A block's design inputs; every one must be a positive number."""
     if not isinstance(table, dict):
-        raise BrusarError(f"{path}: [cdac] must be a table")
-    _known(table, CDAC_KEYS, "cdac.", path)
+        raise BrusarError(f"{path}: [{section}] must be a table")
+    _known(table, keys, f"{section}.", path)
     inputs = {}
-    for key in CDAC_KEYS if table else ():
-        value = _get(table, key, float, "cdac.", path)
-        if not value > 0:
-            raise BrusarError(f"{path}: cdac.{key} = {value!r} must be greater than zero")
+    for key in keys if table else ():
+        value = _get(table, key, float, f"{section}.", path)
+        if not 0 < value < math.inf:
+            raise BrusarError(f"{path}: {section}.{key} = {value!r} must be a finite number greater than zero")
         inputs[key] = value
     return inputs
 

@@ -18,25 +18,25 @@ First review
      - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). The conversion bench at the three corners is open until the converter is assembled.
    * - 2
      - trnoise does not repeat under a fixed seed.
-     - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. The byte-for-byte test of a seeded search is open until the Optuna sizing exists.
+     - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. tests/test_search_comparator.py runs a four-trial search of the comparator twice with one seed and compares the size table, the sizing record and the netlist byte for byte, and shows that a search stopped after one trial, with a candidate left running, resumes to the same files.
    * - 3
      - CI did not fit in 60 minutes.
      - Partly. doc/ci_cost.md holds the measured cost of every step that exists (30.5 core-minutes and 791 s on 8 cores for .ci/run with the comparator and the cdac cell). The layout faults are planted in the cdac cell. The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
-     - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). doc/cdac.md gives the coupling of each bit.
+     - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). The CDAC notes, section Layout, give the coupling of each bit.
    * - 5
      - The search was penalised only at the noise limit.
-     - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. The search that scores against them is open until the Optuna sizing exists.
+     - The design targets (noise 0.2 LSB, offset 3 mV, decision time 5 ns) are in specs/sar8_1v2.toml apart from the locked limits, and `brusar verify` marks every figure that misses its target. `brusar size comparator` scores every candidate against these targets at its worst corner, and its best candidate meets the noise, decision-time and input targets at every corner (0.033 LSB and 4.19 ns at ss as the search found them; 0.026 LSB and 4.20 ns at ss after extraction). The offset target is missed, and the row stays open with its figure; the comparator notes, section Offset against the top plate's parasitic budget, give what meeting it would cost.
    * - 6
      - The comparator_pair_minimum fault cannot fail the noise row.
-     - Measured with the comparator_noise bench at ss. The patched schematic gives 0.082 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench stops on a decision that is still undecided where it reads OUTP. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in doc/comparator.md.
+     - Measured with the comparator_noise bench at ss on the searched comparator. The patched schematic gives 0.059 LSB against the 0.3 LSB row, so the fault is not caught, and on the patched layout the bench stops because the trip point lies outside its 32 mV search range. The fault stays on the pending list with these figures and is not a fault entry. The design was not changed. The figures and the runs are in the comparator notes, section Planted faults.
    * - 7
      - msb_unit_missing in one array alone gives exactly -0.5 LSB.
      - The generator draws both arrays, the N array as the mirror of the P array, so the msb_unit_missing patch removes the unit from both. tests/test_linearity.py holds the hand cases, -1.0 LSB with the unit missing from both arrays and -0.5 LSB from one. The fault entries msb_unit_missing_lvs and msb_unit_missing_dnl in signoff/sar8.toml must fail lvs and spec:dnl.
    * - 8
      - The best-corner patch could blind its own judge.
-     - Partly. `brusar verify` judges every row of results.csv on its own (tests/test_verify.py, with unequal values in both orders). The re-simulation of a sizing's recorded worst is open until the Optuna sizing exists.
+     - `brusar verify` judges every row of results.csv on its own (tests/test_verify.py, with unequal values in both orders). `brusar verify comparator` first simulates the worst value that the sizing recorded for each figure again with the batch benches, and picks the worst by its own table (brusar/resimulate.py), not by brusar/corners.py. The fault entry optimiser_best_corner plants a best-corner aggregate, runs a 20-trial search with seed 11, and `brusar verify comparator --record` rejects its record on all seven figures. tests/test_corners.py and tests/test_resimulate.py test both pickers with unequal values in both orders.
    * - 9
      - The common-centroid check could never pass.
      - Bit 1 takes one diagonal of the four centre places, and bit 0 with the terminating unit the other. tests/test_layout_centroid.py checks each limit of brusar.layout.centroid with a case at it and one just past it, and the check passes on the drawn cell (bit 0 and the terminating unit each at 0.7071 pitch, together on the centre).

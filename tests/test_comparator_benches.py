@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from brusar import equations, measure, ngspice
+from brusar import equations, measure, ngspice, sizes
 from brusar.benches import comparator
 
 ROOT = comparator.SIZES.parents[1]
@@ -14,9 +15,11 @@ TT = ngspice.Corner("tt", "tt", 1.2, 27)
 LSB = equations.lsb(TT.vdd)
 
 # one side of the comparator: the currents that discharge xp
-PAIR = [f"@m.xdut.xinp_{i}.msky130_fd_pr__nfet_01v8_lvt[id]" for i in range(8)]
-RESET = ["@m.xdut.xreset_xp_0.msky130_fd_pr__pfet_01v8_lvt[id]"]
-LATCH = [f"@m.xdut.xlatch_np_{i}.msky130_fd_pr__nfet_01v8_lvt[id]" for i in range(2)]
+DEVICES = sizes.read(comparator.SIZES)
+PAIR = [f"@m.xdut.xinp_{i}.msky130_fd_pr__{DEVICES['pair'].model}[id]" for i in range(DEVICES["pair"].fingers)]
+RESET = [f"@m.xdut.xreset_xp_{i}.msky130_fd_pr__{DEVICES['reset'].model}[id]" for i in range(DEVICES["reset"].fingers)]
+LATCH = [f"@m.xdut.xlatch_np_{i}.msky130_fd_pr__{DEVICES['latch_n'].model}[id]"
+         for i in range(DEVICES["latch_n"].fingers)]
 
 
 def write_header(folder, corner=TT, seed=None):
@@ -67,6 +70,21 @@ def test_noise_agrees_with_the_hand_equation(noise_tt):
     print(f"noise_lsb {figures['noise_lsb']:.4f}, hand {hand:.4f} (C_int {1e15 * c_int:.2f} fF, dV {phase.dv:.3f} V, "
           f"gm/ID {figures['gm_over_id']:.2f})")
     assert 0.71 < figures["noise_lsb"] / hand < 1.41
+
+
+@pytest.mark.ngspice
+def test_the_searchs_predicted_noise_agrees_with_the_noise_bench(noise_tt, scored_tt, wired_netlist, tmp_path):
+    # the count runs on the schematic without the wiring allowance, so it is held to a factor of 2;
+    # the bench's own prediction, made on the netlist that the search simulates, is held to 2 %
+    figures, predicted = noise_tt[0], scored_tt[0]["noise_lsb"]
+    header = write_header(tmp_path)
+    phase, _ = comparator.integration_phase(header, wired_netlist, TT.vdd, tmp_path, "tt")
+    static = comparator.static_case(header, TT.vdd, tmp_path, phase.t_int, "tt")
+    bench = math.sqrt(static.density / (2 * phase.t_int)) / LSB
+    print(f"noise_lsb {figures['noise_lsb']:.4f} counted by the bench, {predicted:.4f} predicted by the search, "
+          f"{bench:.4f} predicted by the bench with the wiring allowance")
+    assert 0.5 < figures["noise_lsb"] / predicted < 2
+    assert predicted == pytest.approx(bench, rel=0.02)
 
 
 @pytest.mark.ngspice

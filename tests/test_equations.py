@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from brusar import equations
@@ -45,3 +46,40 @@ def test_decision_time():
     assert tau == pytest.approx(50e-12)
     assert equations.decision_time(0.4e-9, tau, 6.0, 4.6875e-3, 0.6) == pytest.approx(0.553e-9, rel=2e-3)
     assert equations.decision_time(0.4e-9, tau, 6.0, -4.6875e-3, 0.6) == pytest.approx(0.553e-9, rel=2e-3)
+
+
+# COMPARATOR SIZING
+
+def test_pair_area_for_the_offset_target():
+    # (7.62^2 + (10 x 0.12 / 18.3)^2) / (3 / 2.4294)^2 = 58.069 / 1.52491
+    assert equations.pair_area_for_offset(7.62, 0.12, 18.3, 3 / 2.4294) == pytest.approx(38.080, rel=1e-3)
+
+
+def test_pair_area_inverts_the_pair_offset():
+    area = equations.pair_area_for_offset(7.62, 1.3, 12.0, 1.5)
+    assert equations.pair_offset(7.62, 1.3, area / 0.9, 0.9, 12.0) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_expected_largest_of_forty_against_samples():
+    draws = np.random.default_rng(40).standard_normal((20000, 40))
+    assert equations.expected_largest(40) == pytest.approx(np.abs(draws).max(axis=1).mean(), rel=0.01)
+    assert equations.expected_largest(1) == pytest.approx(math.sqrt(2 / math.pi), rel=1e-6)
+
+
+def test_regeneration_time_constant_for_a_decision_time():
+    # (5 - 1) ns / ln(0.6 / (19 x 2.34 mV)) = 4 ns / 2.6023
+    assert equations.regeneration_tau_for(5e-9, 1e-9, 19.0, 2.34e-3, 0.6) == pytest.approx(1.5371e-9, rel=1e-3)
+    with pytest.raises(ValueError, match="integration alone"):
+        equations.regeneration_tau_for(1e-9, 1.2e-9, 19.0, 2.34e-3, 0.6)
+
+
+def test_reset_width_by_hand():
+    # 9772 ohm um x 11.06 fF x ln(50) / 3 ns
+    assert equations.reset_width(9772, 11.06e-15, 3e-9, 0.98) == pytest.approx(0.14093, rel=1e-3)
+
+
+def test_comparator_offset_adds_the_latch_through_the_integration_gain():
+    # pair 7.62 / sqrt(14.85) = 1.9774 mV; latch 7.62 / sqrt(0.35) / (17.5 x 0.89) = 0.8270 mV
+    sigma = equations.comparator_offset(7.62, 0.0, 16.5, 0.9, 17.5, 1.0, 0.35, 0.89)
+    assert sigma == pytest.approx(math.hypot(1.9774, 0.8270), rel=1e-3)
+    assert equations.comparator_offset(7.62, 0.0, 16.5, 0.9, 17.5, 1e9, 0.35, 0.89) == pytest.approx(1.9774, rel=1e-3)

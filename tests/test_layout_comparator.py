@@ -9,6 +9,7 @@ from brusar.layout import comparator
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "cells" / "comparator.sizes.toml"
+CASE = ROOT / "tests" / "cases" / "comparator.sizes.toml"  # a fixed table that the edit below matches
 METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
 
 
@@ -47,7 +48,7 @@ def test_missing_size_table_is_named(tmp_path):
 
 @pytest.mark.parametrize("l", [0.15, 0.35])
 def test_minimum_pair_builds(tmp_path, l):
-    text = TABLE.read_text()
+    text = CASE.read_text()
     old = '[pair]\nmodel = "nfet_01v8_lvt"\nw = 4.0\nl = 0.5\nfingers = 8'
     assert old in text
     table = tmp_path / "comparator.sizes.toml"

@@ -141,6 +141,54 @@ def test_fit_needs_a_level_on_the_slope():
         measure.fit_gaussian(levels, [0, 0, 31, 30], [30] * 4)
 
 
+def expected_sigma_error(levels, mu, sigma, total):
+    """Standard error of sigma from the probit fit's expected information at known levels."""
+    z = (np.asarray(levels) - mu) / sigma
+    weight = total * np.exp(-z * z) / (2 * math.pi) / (special.ndtr(z) * special.ndtr(-z))
+    information = np.array([[np.sum(weight), np.sum(weight * z)],
+                            [np.sum(weight * z), np.sum(weight * z * z)]]) / sigma ** 2
+    return math.sqrt(np.linalg.inv(information)[1, 1])
+
+
+BENCH_LEVELS = np.array([-2.0, -1.2, -0.4, 0.4, 1.2, 2.0])
+
+
+def test_sigma_error_agrees_with_the_expected_information():
+    # The trip point lies 1.5 sigma off the levels' middle, where the cross-terms of mu add 10 %
+    # to the error, so that a fit that leaves them out fails too.
+    levels = BENCH_LEVELS * 0.3e-3 + 0.1e-3
+    ones = expected_counts(levels, 0.55e-3, 0.3e-3, 10000)
+    mu, sigma = measure.fit_gaussian(levels, ones, [10000] * 6)
+    error = measure.sigma_error(levels, ones, [10000] * 6, mu, sigma)
+    assert error == pytest.approx(expected_sigma_error(levels, 0.55e-3, 0.3e-3, 10000), rel=0.01)
+
+
+def test_sigma_error_agrees_with_repeated_experiments():
+    levels = BENCH_LEVELS * 0.3e-3 + 0.1e-3
+    rng = np.random.default_rng(7)
+    fits, errors = [], []
+    for _ in range(400):
+        ones = rng.binomial(30, special.ndtr((levels - 0.1e-3) / 0.3e-3))
+        mu, sigma = measure.fit_gaussian(levels, ones, [30] * 6)
+        fits.append(sigma)
+        errors.append(measure.sigma_error(levels, ones, [30] * 6, mu, sigma))
+    assert np.median(errors) == pytest.approx(np.std(fits), rel=0.15)
+    assert np.median(errors) == pytest.approx(expected_sigma_error(levels, 0.1e-3, 0.3e-3, 30), rel=0.05)
+
+
+def test_sigma_error_fails_on_garbled_input():
+    levels = [-2e-3, -1e-3, 1e-3, 2e-3]
+    measure.sigma_error(levels, [0, 3, 27, 30], [30] * 4, 0, 0.8e-3)
+    with pytest.raises(MeasureError, match="impossible counts"):
+        measure.sigma_error(levels, [0, 3, 31, 30], [30] * 4, 0, 0.8e-3)
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.sigma_error(levels, [0, 0, 30, 30], [30] * 4, 0, 0.8e-3)
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.sigma_error(levels, [0, 3, 27, 30], [30] * 4, 0, -0.8e-3)
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.sigma_error(levels, [0, 3, 27, 30], [30] * 4, math.nan, 0.8e-3)
+
+
 # OFFSET SEARCH
 
 def test_trip_point_is_the_middle_of_a_resolved_bracket():
@@ -214,3 +262,55 @@ def test_kickback_counts_from_the_start_of_the_window():
     inp[0] = 0.7
     inp[5] = 0.601
     assert measure.kickback(t, inp, inn, 1, 10) == pytest.approx(1e-3)
+
+
+# SUPPLY ENERGY
+
+def test_constant_supply_current_gives_its_hand_energy():
+    t = np.linspace(0, 2e-9, 21)
+    current = np.full_like(t, -10e-6)
+    assert measure.supply_energy(t, current, VDD, 0, 2e-9) == pytest.approx(24e-15)
+
+
+def test_a_triangular_pulse_gives_its_area_times_vdd():
+    t = np.linspace(0, 4e-9, 41)
+    current = -30e-6 * np.clip(1 - np.abs(t - 2e-9) / 1e-9, 0, None)
+    assert measure.supply_energy(t, current, VDD, 0, 4e-9) == pytest.approx(VDD * 30e-6 * 1e-9)
+
+
+def test_current_outside_the_window_is_not_counted():
+    t = np.array([0, 1, 2, 3, 4]) * 1e-9
+    current = np.array([-100, -10, -10, -10, -100]) * 1e-6
+    assert measure.supply_energy(t, current, VDD, 1e-9, 3e-9) == pytest.approx(24e-15)
+
+
+def test_window_edges_between_samples_are_interpolated():
+    # The ramp's charge from 0.5 to 3.5 ns is 60 fC; snapping the edges to samples gives 40 or 80 fC.
+    t = np.array([0, 1, 2, 3, 4]) * 1e-9
+    current = -10e-6 * np.array([0, 1, 2, 3, 4])
+    assert measure.supply_energy(t, current, VDD, 0.5e-9, 3.5e-9) == pytest.approx(VDD * 60e-15)
+
+
+@pytest.mark.parametrize("level", [10e-6, 0.0])
+def test_absorbing_or_no_supply_current_fails(level):
+    t = np.linspace(0, 2e-9, 21)
+    with pytest.raises(MeasureError, match="VDD delivers no charge"):
+        measure.supply_energy(t, np.full_like(t, level), VDD, 0, 2e-9)
+
+
+def test_supply_energy_needs_two_samples_in_the_window():
+    t = np.array([0, 1, 2, 3, 4]) * 1e-9
+    current = np.full_like(t, -10e-6)
+    measure.supply_energy(t, current, VDD, 1e-9, 2e-9)
+    with pytest.raises(MeasureError, match="energy: fewer than two samples"):
+        measure.supply_energy(t, current, VDD, 1.5e-9, 2.5e-9)
+
+
+def test_garbled_supply_current_fails():
+    t = [0, 1e-9, 2e-9]
+    with pytest.raises(MeasureError, match="current holds a value that is not a number"):
+        measure.supply_energy(t, [-1e-6, math.nan, -1e-6], VDD, 0, 2e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.supply_energy(t, [-1e-6, -1e-6], VDD, 0, 2e-9)
+    with pytest.raises(MeasureError, match="time runs backwards"):
+        measure.supply_energy([0, 2e-9, 1e-9], [-1e-6] * 3, VDD, 0, 2e-9)

@@ -7,6 +7,7 @@ from brusar.errors import BrusarError
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "cells" / "comparator.sizes.toml"
+CASE = ROOT / "tests" / "cases" / "comparator.sizes.toml"  # a fixed table that the edits below match
 
 
 def test_committed_schematic_is_the_rendered_one():
@@ -21,7 +22,7 @@ def test_every_finger_is_its_own_instance():
 
 
 def copy_with(tmp_path, old, new):
-    text = TABLE.read_text()
+    text = CASE.read_text()
     assert old in text
     changed = tmp_path / "comparator.sizes.toml"
     changed.write_text(text.replace(old, new, 1))
@@ -49,3 +50,25 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     garbled.write_text("[pair\n")
     with pytest.raises(BrusarError, match="garbled.toml: not valid TOML"):
         sizes.read(garbled)
+
+
+# JUNCTIONS AND WIRING
+
+def test_junctions_take_half_a_strip_each_side():
+    # 1.25 um x 0.29 um / 2 and 1.25 + 0.29 um, as extraction gives an inner finger
+    assert sizes.junctions(sizes.Device("nfet_01v8_lvt", 1.25, 0.9, 1)) == "ad=0.18125 as=0.18125 pd=1.54 ps=1.54"
+    symbolic = sizes.Device("nfet_01v8_lvt", "{pair_w}", "{pair_l}", 1)
+    assert sizes.junctions(symbolic) == "ad={0.145*pair_w} as={0.145*pair_w} pd={pair_w+0.29} ps={pair_w+0.29}"
+
+
+def test_the_wiring_allowance_goes_inside_the_subcircuit():
+    text = ".subckt cell a b VSS\nR1 a b 1k\n.ends\n.end\n"
+    wired = netlist.with_wiring(text, {"a": 2e-15, "b": 3.5e-15})
+    assert wired.splitlines()[2:6] == ["* WIRING ALLOWANCE", "Cwire_a a VSS 2e-15", "Cwire_b b VSS 3.5e-15", ".ends"]
+    with pytest.raises(BrusarError, match="no .ends"):
+        netlist.with_wiring("R1 a b 1k\n", {"a": 2e-15})
+
+
+def test_the_wiring_allowance_finds_a_named_ends():
+    wired = netlist.with_wiring(".subckt cell a VSS\nR1 a VSS 1k\n.ends cell\n", {"a": 1e-15})
+    assert wired.splitlines()[-2:] == ["Cwire_a a VSS 1e-15", ".ends cell"]

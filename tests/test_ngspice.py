@@ -87,3 +87,58 @@ def test_passive_corners_swap_the_kit_parameters():
 def test_half_a_passive_corner_fails():
     with pytest.raises(NgspiceError, match="res and cap move together"):
         ngspice.header(Corner("odd", "tt", 1.2, 27, "high", "typ"))
+
+
+# SHARED LIBRARY
+# libngspice holds one global state, so every case runs in a process of its own.
+
+SHARED = """* divider with a parameter
+.param top=1k
+V1 a 0 1.2
+R1 a b {top}
+R2 b 0 2k
+.end
+"""
+
+
+def _shared(folder, queue):
+    try:
+        session = ngspice.Shared(folder, "tt")
+        session.load(SHARED, "divider")
+        session.command("op")
+        before = float(session.vector("b")[0])
+        session.command("destroy all")
+        session.command("alterparam top=2k")
+        session.reset()
+        session.command("op")
+        after = float(session.vector("b")[0])
+        found = [before, after]
+        for action in (lambda: session.vector("nothing"), lambda: session.command("nosuchcommand"),
+                       lambda: session.load(SHARED, "second"), lambda: ngspice.Shared(folder, "tt")):
+            try:
+                action()
+                found.append("passed")
+            except NgspiceError as error:
+                found.append(str(error))
+        queue.put(found)
+    except Exception as error:  # the parent reports whatever the child met
+        queue.put(repr(error))
+
+
+def test_a_kept_circuit_takes_a_new_parameter_and_names_its_errors(tmp_path):
+    import multiprocessing
+
+    context = multiprocessing.get_context("spawn")
+    queue = context.Queue()
+    process = context.Process(target=_shared, args=(tmp_path, queue))
+    process.start()
+    found = queue.get(timeout=60)
+    process.join(timeout=60)
+    assert isinstance(found, list), found
+    before, after, vector, command, second, another = found
+    assert before == pytest.approx(0.8) and after == pytest.approx(0.6)
+    assert "no vector nothing" in vector
+    assert "nosuchcommand" in command
+    assert "divider is loaded already" in second
+    assert "already holds a libngspice session" in another
+    assert "alterparam top=2k" in (tmp_path / "shared.out").read_text()

@@ -67,3 +67,35 @@ def test_garbled_and_missing_files_fail(tmp_path):
         spec.read(tmp_path / "nothing.toml")
     with pytest.raises(BrusarError, match="nothing.toml: locked limits file not found"):
         spec.differences(spec.read(SPEC), tmp_path / "nothing.toml")
+
+
+# COMPARATOR DESIGN INPUTS
+
+def test_comparator_input_budget_is_read():
+    assert spec.read(SPEC).comparator == {"input_ff": 120.0, "wiring_xp_ff": 14.6, "wiring_op_ff": 12.4,
+                                          "wiring_tail_ff": 15.9, "wiring_input_ff": 10.8}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[comparator]\n", "[comparator]\nload_ff = 5\n", "comparator.load_ff is not a known key"),
+    ("input_ff = 120", "input_ff = 0", "comparator.input_ff = 0.0 must be a finite number greater than zero"),
+    ("input_ff = 120", "input_ff = -120", "comparator.input_ff = -120.0 must be a finite number greater than zero"),
+    ("input_ff = 120", "input_ff = inf", "comparator.input_ff = inf must be a finite number greater than zero"),
+    ("input_ff = 120", 'input_ff = "120"', "comparator.input_ff = '120' is not a number"),
+])
+def test_a_bad_comparator_input_is_named(tmp_path, old, new, message):
+    with pytest.raises(BrusarError, match="sar8_1v2.toml: " + message.replace(".", r"\.")):
+        spec.read(copy_with(tmp_path, SPEC, old, new))
+
+
+def test_a_missing_comparator_section_reads_as_empty(tmp_path):
+    text = SPEC.read_text()
+    changed = tmp_path / SPEC.name
+    changed.write_text(text[:text.index("[comparator]")])
+    assert spec.read(changed).comparator == {}
+
+
+def test_a_missing_wiring_allowance_is_named(tmp_path):
+    changed = copy_with(tmp_path, SPEC, "wiring_tail_ff = 15.9", "")
+    with pytest.raises(BrusarError, match="sar8_1v2.toml: comparator.wiring_tail_ff is missing"):
+        spec.read(changed)

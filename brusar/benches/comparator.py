@@ -14,6 +14,9 @@ EDGE = 50e-12
 RESET = 3e-9  # brings xp and xn to 98 % of VDD, which the integration phase checks
 SYSTEM = {"evaluate": 55.5e-9, "reset": 55.6e-9, "edge": EDGE}  # 9 MHz, as the SAR clocks it
 PROBE = {"evaluate": SYSTEM["evaluate"], "reset": RESET, "edge": EDGE}
+# A cycle whose energy is the energy of a decision: 15 ns of evaluation leaves room to see a
+# decision well past the 5 ns target, and is short enough that leakage adds little.
+DECISION = {"evaluate": 15e-9, "reset": RESET, "edge": EDGE}
 # The noise bench counts decisions on a short clock, because every trrandom step costs
 # time points. An input near the trip point regenerates slowly, so the evaluation lasts
 # DECIDE integration times, no less than SHORTEST and no more than the SAR gives. OUTP is
@@ -76,16 +79,16 @@ def _input_steps(clock, values):
 
 # INTEGRATION PHASE
 
-def integration_phase(header_path, netlist_path, vdd, folder, corner="", probes=()):
+def integration_phase(header_path, netlist_path, vdd, folder, corner="", probes=(), clock=PROBE):
     """The integration phase at 0.5 LSB after a set-up decision; also returns the waveforms."""
     header, netlist = _paths(header_path, netlist_path)
     deck = render("comparator_integration.sp", header=header, netlist=netlist, load=LOAD, setup=-SETUP,
-                  vin=equations.lsb(vdd) / 2, probes=probes, **PROBE)
+                  vin=equations.lsb(vdd) / 2, probes=probes, **clock)
     ngspice.run(deck, folder, "comparator_integration", corner)
     path = Path(folder) / "integration.txt"
     names = ["time", "v(clk)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.op)", "v(xdut.on)", *probes]
     wave = read_columns(path, names)
-    start = _rises(PROBE, 2)[1] - PROBE["reset"] / 2
+    start = _rises(clock, 2)[1] - clock["reset"] / 2
     phase = measure.integration(wave["time"], wave["v(clk)"], wave["v(xdut.xp)"], wave["v(xdut.xn)"],
                                 wave["v(xdut.op)"], wave["v(xdut.on)"], vdd, start, where=str(path))
     return phase, wave
@@ -110,7 +113,7 @@ def static_case(header_path, vdd, folder, t_int, corner="", sizes_path=SIZES):
 
 # NOISE
 
-def noise(header_path, netlist_path, vdd, folder, corner="", sizes_path=SIZES):
+def noise(header_path, netlist_path, vdd, folder, corner="", sizes_path=SIZES, per_level=PER_LEVEL):
     header, netlist = _paths(header_path, netlist_path)
     folder = Path(folder)
     phase, _ = integration_phase(header, netlist, vdd, folder, corner)
@@ -122,7 +125,7 @@ def noise(header_path, netlist_path, vdd, folder, corner="", sizes_path=SIZES):
     predicted = math.sqrt(static.density / (2 * phase.t_int))
 
     # one set-up decision before every counted one
-    counted = len(LEVELS) * PER_LEVEL
+    counted = len(LEVELS) * per_level
     sequence = [j % len(LEVELS) for j in range(counted)]
     values = []
     for level in sequence:
@@ -154,11 +157,13 @@ def noise(header_path, netlist_path, vdd, folder, corner="", sizes_path=SIZES):
     inputs = [trip + LEVELS[level] * predicted for level in counts]
     ones = [counts[level][0] for level in counts]
     totals = [counts[level][1] for level in counts]
-    _, sigma = measure.fit_gaussian(inputs, ones, totals, where=str(path))
+    mu, sigma = measure.fit_gaussian(inputs, ones, totals, where=str(path))
+    sigma_se = measure.sigma_error(inputs, ones, totals, mu, sigma, where=str(path))
 
     lsb = equations.lsb(vdd)
     return {
         "noise_lsb": sigma / lsb,
+        "noise_se_lsb": sigma_se / lsb,
         "noise_predicted_lsb": predicted / lsb,
         "trip_after_low_mv": 1e3 * trip,
         "t_int_ps": 1e12 * phase.t_int,
@@ -192,9 +197,11 @@ def offset(header_path, netlist_path, vdd, folder, corner=""):
 
 # TIMING
 
-def timing(header_path, netlist_path, vdd, folder, corner=""):
-    header, netlist = _paths(header_path, netlist_path)
-    folder = Path(folder)
+def timing_deck(header, netlist, vdd, control=True):
+    """The timing deck, its transient (max step, stop) and its two measured decisions.
+
+    Three decisions at 0.5 LSB alternate in sign; the last two each follow one of the other sign.
+    """
     half = equations.lsb(vdd) / 2
     signs = [-1, 1, -1]
     rises = _rises(SYSTEM, len(signs))
@@ -212,19 +219,29 @@ def timing(header_path, netlist_path, vdd, folder, corner=""):
         if i + 1 < len(signs):
             change = closed + 5e-9
             inputs += [(change, signs[i] * half), (change + edge, signs[i + 1] * half)]
+    transient = (1e-9, rises[-1] + SYSTEM["evaluate"] + settle)
     deck = render("comparator_timing.sp", header=header, netlist=netlist, load=LOAD, top_plate=TOP_PLATE,
-                  switch=switch, inputs=inputs, max_step=1e-9, stop=rises[-1] + SYSTEM["evaluate"] + settle,
-                  **SYSTEM)
+                  switch=switch, inputs=inputs, max_step=transient[0], stop=transient[1], control=control, **SYSTEM)
+    decisions = [(rises[i] - hold + edge, rises[i] + SYSTEM["evaluate"], rises[i] + SYSTEM["evaluate"] + settle,
+                  signs[i]) for i in (1, 2)]
+    return deck, transient, decisions
+
+
+def timing_figures(wave, vdd, decisions, where):
+    """decision_ns and kickback_lsb from the timing deck's waveforms, named as wrdata names them."""
+    slowest, largest = measure.timing(wave["time"], wave["v(clk)"], wave["v(outp)"], wave["v(outn)"],
+                                      wave["v(inp)"], wave["v(inn)"], vdd, decisions, where=where)
+    return {"decision_ns": 1e9 * float(slowest), "kickback_lsb": float(largest) / equations.lsb(vdd)}
+
+
+def timing(header_path, netlist_path, vdd, folder, corner=""):
+    header, netlist = _paths(header_path, netlist_path)
+    folder = Path(folder)
+    deck, _, decisions = timing_deck(header, netlist, vdd)
     ngspice.run(deck, folder, "comparator_timing", corner)
     path = folder / "timing.txt"
     wave = read_columns(path, ["time", "v(clk)", "v(outp)", "v(outn)", "v(inp)", "v(inn)"])
-
-    # the last two decisions, each after one of the other sign
-    decisions = [(rises[i] - hold + edge, rises[i] + SYSTEM["evaluate"], rises[i] + SYSTEM["evaluate"] + settle,
-                  signs[i]) for i in (1, 2)]
-    slowest, largest = measure.timing(wave["time"], wave["v(clk)"], wave["v(outp)"], wave["v(outn)"],
-                                      wave["v(inp)"], wave["v(inn)"], vdd, decisions, where=str(path))
-    return {"decision_ns": 1e9 * slowest, "kickback_lsb": largest / equations.lsb(vdd)}
+    return timing_figures(wave, vdd, decisions, str(path))
 
 
 BENCHES = {"comparator_noise": noise, "comparator_offset": offset, "comparator_timing": timing}

@@ -1,4 +1,3 @@
-import sys
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -377,7 +376,3 @@ def write(size_table, out):
                           f"top-plate strip to pass the vias of the inner dummies")
     return save(build(sizes), out)
 
-
-if __name__ == "__main__":
-    from brusar import cli
-    sys.exit(cli.main(["layout", "cdac", *sys.argv[1:]]))

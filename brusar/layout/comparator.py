@@ -1,5 +1,3 @@
-import sys
-
 import klayout.db as db
 
 from brusar import netlist, sizes
@@ -15,7 +13,7 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PORTS = ["CLK", "INP", "INN", "OUTP", "OUTN", "VDD", "VSS"]
 
 # RULES, nm
-STRIP = 290        # source or drain: a licon and 60 to the gate or the diffusion edge on each side
+STRIP = round(1000 * sizes.STRIP)  # source or drain: a licon and 60 to the gate or the diffusion edge on each side
 CUT = 170          # licon and mcon
 LICON_PITCH = 340
 MCON_PITCH = 360
@@ -494,7 +492,3 @@ def write(size_table, out):
     devices = sizes.read(size_table, netlist.CELLS["comparator"])
     return save(build(devices), out)
 
-
-if __name__ == "__main__":
-    from brusar import cli
-    sys.exit(cli.main(["layout", "comparator", *sys.argv[1:]]))

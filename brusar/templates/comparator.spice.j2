@@ -1,7 +1,7 @@
 * written by `brusar netlist comparator` from cells/comparator.sizes.toml
 {%- macro device(name, d, s, g, b, size) %}
 {%- for finger in range(size.fingers) %}
-X{{ name }}_{{ finger }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.model }} W={{ size.w }} L={{ size.l }}
+X{{ name }}_{{ finger }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ size.model }} W={{ size.w }} L={{ size.l }} {{ junctions(size) }}
 {%- endfor %}
 {%- endmacro %}
 

@@ -32,7 +32,7 @@ One width per device, inside one width bin of the models at every length, and ev
 | pfet_01v8_lvt | 4 | 22 values from 0.35 to 20 | 0 to 1.8 in 25 mV | as above | as above | 64240 |
 | nfet_03v3_nvt | 2 | 9 values from 0.5 to 0.9 | -0.6 to 1.8 in 25 mV | as above | as above | 34920 |
 
-The models are binned in L, and a figure jumps at a bin edge (ID of nfet_01v8_lvt at ff, -40 C, in weak inversion drops by 30 % between L = 0.1725 and 0.18 um). At an edge ngspice's choice of bin is not repeatable: the same instance line `W=4.0 L=0.18` took the bin below 0.18 um in one deck and the bin above it in another. The lengths of the grid therefore sit 5 nm (one layout grid step) either side of each edge, and a lookup refuses any L within 5 nm of an edge. The comparator's input pair (L = 0.5 um) sits on such an edge of nfet_01v8_lvt, so its schematic and its extracted netlist may not take the same bin. The comparator search of the next issue must keep L off the edges.
+The models are binned in L, and a figure jumps at a bin edge (ID of nfet_01v8_lvt at ff, -40 C, in weak inversion drops by 30 % between L = 0.1725 and 0.18 um). At an edge ngspice's choice of bin is not repeatable: the same instance line `W=4.0 L=0.18` took the bin below 0.18 um in one deck and the bin above it in another. The lengths of the grid therefore sit 5 nm (one layout grid step) either side of each edge, and a lookup refuses any L within 5 nm of an edge. The comparator's input pair before its search (L = 0.5 um) sat on such an edge of nfet_01v8_lvt, so its schematic and its extracted netlist might not take the same bin. The search's grid of pair lengths leaves 0.5 um out, and the searched pair has L = 0.9 um.
 
 The longest nfet_03v3_nvt that the models bin is 0.908 um, so its table ends at 0.9 um.
 
@@ -88,7 +88,7 @@ AVT is the same within 0.01 mV um at ss and ff, and Abeta lies between 0.09 and 
 
 ## The comparator's offset
 
-`brusar tables offset` predicts the input offset of the comparator's pair (8 fingers of 4 um by 0.5 um, so W = 32 um) from the coefficients at tt, and compares it with the 40 offset samples of `brusar verify comparator` at tt (build/verify/comparator/results.csv, run on the schematic of cells/comparator.spice):
+`brusar tables offset` predicts the input offset of the comparator's pair from the coefficients at tt, and compares it with the 40 offset samples of `brusar verify comparator` at tt (build/verify/comparator/results.csv, run on the schematic of cells/comparator.spice). The figures below are from the comparator before its search, whose pair had 8 fingers of 4 um by 0.5 um (W = 32 um); the searched comparator's offset is in the comparator notes, section Offset against the top plate's parasitic budget.
 
 | | sigma or rms (mV) |
 |---|---|
@@ -98,7 +98,7 @@ AVT is the same within 0.01 mV um at ss and ff, and Abeta lies between 0.09 and 
 | the comparator, rms of 40 samples at tt (measured) | 1.984 |
 | the rest, sqrt(1.984^2 - 1.906^2) | 0.553 |
 
-The pair explains 92 % of the offset's variance. The latch and the rest (the cross-coupled pairs, the reset devices and the tail) add 0.55 mV rms in quadrature; we did not separate their shares. The gm/ID is taken where integration starts (gates at VDD/2, drains at VDD, tail at ground), the least it reaches, and at L = 0.495 and 0.505 um, the lesser of the two, because 0.5 um is a bin edge. The current-factor term is small for any gm/ID in the comparator's range. The same verify run gave an rms of 2.024 mV at ss and 1.961 mV at ff, with the worst of 40 at 5.61 and 5.33 mV.
+The pair explains 92 % of the offset's variance. The latch and the rest (the cross-coupled pairs, the reset devices and the tail) add 0.55 mV rms in quadrature. Of that, the latch NMOS pair's threshold mismatch divided by the integration gain accounts for about 0.47 mV (the term that the comparator search adds to its estimate); the other shares were not separated. The gm/ID is taken where integration starts (gates at VDD/2, drains at VDD, tail at ground), the least it reaches, and at L = 0.495 and 0.505 um, the lesser of the two, because 0.5 um is a bin edge. The current-factor term is small for any gm/ID in the comparator's range. The same verify run gave an rms of 2.024 mV at ss and 1.961 mV at ff, with the worst of 40 at 5.61 and 5.33 mV.
 
 ## Cost
 
