@@ -13,14 +13,14 @@ def main(argv=None):
     made.add_argument("cell", choices=sorted(netlist.CELLS))
 
     drawn = commands.add_parser("layout", help="draw a cell's layout from its size table")
-    drawn.add_argument("cell", choices=["cdac", "comparator"])
+    drawn.add_argument("cell", choices=["bootswitch", "cdac", "comparator", "drivers"])
     drawn.add_argument("out", nargs="?", help="GDS file to write (default build/layout/CELL.gds)")
     drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
 
     sized = commands.add_parser("size", help="size a cell and write its size table and netlist")
-    sized.add_argument("cell", choices=["cdac", "comparator"])
+    sized.add_argument("cell", choices=["cdac", "comparator", "switches"])
     sized.add_argument("--spec", default="specs/sar8_1v2.toml")
-    sized.add_argument("--extracted", help="cdac: extracted netlist whose bit-line coupling bounds the unit")
+    sized.add_argument("--extracted", help="cdac: extracted netlist whose bit-line coupling bounds the unit; switches: the extracted cdac, whose bit lines load the drivers")
     sized.add_argument("--trials", type=int, default=150, help="comparator: finished trials of the study")
     sized.add_argument("--seed", type=int, default=11, help="comparator: the TPE sampler's seed")
     sized.add_argument("--storage", default="sqlite:///build/sizing/comparator.db",
@@ -55,8 +55,9 @@ def main(argv=None):
         if arguments.command == "netlist":
             print(netlist.write(arguments.cell))
         elif arguments.command == "layout":
-            from brusar.layout import cdac, comparator
-            generator = {"cdac": cdac, "comparator": comparator}[arguments.cell]
+            from brusar.layout import bootswitch, cdac, comparator, drivers
+            generator = {"bootswitch": bootswitch, "cdac": cdac, "comparator": comparator,
+                         "drivers": drivers}[arguments.cell]
             print(generator.write(arguments.sizes or f"cells/{arguments.cell}.sizes.toml",
                                   arguments.out or f"build/layout/{arguments.cell}.gds"))
         elif arguments.command == "size" and arguments.cell == "comparator":
@@ -65,6 +66,13 @@ def main(argv=None):
             result = sizing.search(chip, arguments.trials, arguments.seed, arguments.storage)
             print(sizing.report(result), end="")
             for path in sizing.write(result, arguments.spec):
+                print(f"wrote {path}")
+        elif arguments.command == "size" and arguments.cell == "switches":
+            from brusar.sizing import switches as sizing
+            chip = spec.read(arguments.spec)
+            sized = sizing.hand(chip, extracted=arguments.extracted)
+            print("\n".join(sized.lines))
+            for path in sizing.write(sized, arguments.spec, extracted=arguments.extracted):
                 print(f"wrote {path}")
         elif arguments.command == "size":
             from brusar.sizing import cdac as sizing

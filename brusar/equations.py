@@ -57,7 +57,12 @@ def regeneration_tau_for(t_decision, t_int, gain, v_in, v_swing):
 
 def reset_width(ron_um, c, t_reset, level):
     """Width in um of a reset device of ron_um ohm um that charges c to level of VDD within t_reset."""
-    return ron_um * c * math.log(1 / (1 - level)) / t_reset
+    return settling_width(ron_um, c, math.log(1 / (1 - level)), t_reset)
+
+
+def settling_width(ron_um, c, taus, t):
+    """Width in um of a device of ron_um ohm um through which c settles for taus time constants within t."""
+    return ron_um * c * taus / t
 
 
 def decision_time(t_int, tau, gain, v_in, v_swing):
@@ -201,3 +206,45 @@ def expected_largest(n):
     """Expected largest |x| of n samples of a standard normal x."""
     value, _ = integrate.quad(lambda x: 1 - special.erf(x / math.sqrt(2)) ** n, 0, math.inf)
     return value
+
+
+# SAMPLING SWITCH AND DRIVERS
+
+def settling_taus(step, error):
+    """Time constants for a first-order step of step volts to come within error volts."""
+    if not 0 < error < step:
+        raise ValueError(f"an error of {error:.3g} V does not lie between 0 and the step of {step:.3g} V")
+    return math.log(step / error)
+
+
+def boosted_fraction(c_boot, c_gate):
+    """The part of VDD that the bootstrap capacitor holds across the switch's gate and source."""
+    return c_boot / (c_boot + c_gate)
+
+
+def boot_capacitance(c_gate, fraction):
+    """The bootstrap capacitance that keeps fraction of VDD on a gate node of c_gate."""
+    if not 0 < fraction < 1:
+        raise ValueError(f"a boosted fraction of {fraction:g} does not lie between 0 and 1")
+    return c_gate * fraction / (1 - fraction)
+
+
+def group_load(units, bit_units, opposite_units, cu, total):
+    """A bit-line group's bottom plates as its driver sees them.
+
+    The top plate floats. The groups of the group's own bit step with it and lift the top
+    plate along, and in a SAR step the bit above steps the other way at the same moment
+    and pushes the top plate against it.
+    """
+    return units * cu * (total - bit_units + opposite_units) / total
+
+
+def driver_width(c, swing, isat_um, ron_um, band, t):
+    """Width in um of a driver that moves c through swing and settles within band in t.
+
+    The first half of the swing goes at the saturation current isat_um per um, and the
+    rest settles as a first-order step through the on-resistance ron_um.
+    """
+    if not 0 < band < swing / 2:
+        raise ValueError(f"a band of {band:.3g} V does not lie between 0 and half the swing of {swing:.3g} V")
+    return c * (swing / 2 / isat_um + ron_um * math.log(swing / 2 / band)) / t

@@ -227,18 +227,23 @@ def decision_time(t, clk, rising_output, vdd, start, stop, where="timing"):
     return t_out - t_clock
 
 
+def source_charge(t, current, start, stop, where="charge"):
+    """Trapezoid integral of a source's current over [start, stop], sign as given, edges interpolated."""
+    w = _checked(where, t=t, current=current)
+    inside = (w["t"] >= start) & (w["t"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{where}: fewer than two samples of the source current between "
+                           f"{start:.4g} and {stop:.4g} s")
+    grid = np.concatenate(([start], w["t"][inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, w["t"], w["current"]), grid))
+
+
 def supply_energy(t, branch_current, vdd, start, stop, where="energy"):
     """Energy that VDD delivers over [start, stop], from the branch current of its source.
 
     ngspice gives a source that delivers power a negative branch current.
     """
-    w = _checked(where, t=t, current=branch_current)
-    inside = (w["t"] >= start) & (w["t"] <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"{where}: fewer than two samples of the supply current between "
-                           f"{start:.4g} and {stop:.4g} s")
-    grid = np.concatenate(([start], w["t"][inside], [stop]))
-    charge = -float(np.trapezoid(np.interp(grid, w["t"], w["current"]), grid))
+    charge = -source_charge(t, branch_current, start, stop, where)
     if not charge > 0:
         raise MeasureError(f"{where}: VDD delivers no charge between {start:.4g} and {stop:.4g} s")
     return vdd * charge

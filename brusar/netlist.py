@@ -7,6 +7,9 @@ from brusar.errors import BrusarError
 
 CELLS = {
     "cdac": [],
+    "bootswitch": ["inverter_n", "inverter_p", "switch", "capacitor", "charge", "bottom", "cascode", "discharge",
+                   "pull", "boost", "input", "start", "tie"],
+    "drivers": [f"{polarity}{units}" for units in (32, 16, 8, 4, 2, 1) for polarity in "np"],
     "comparator": ["tail", "pair", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p", "nor_n", "nor_p",
                    "buffer_n", "buffer_p"],
 }
@@ -18,6 +21,7 @@ def render(cell, size_table):
         values = cdac.schematic(cdac.read_sizes(size_table), cdac.written_by(size_table))
     else:
         values = sizes.read(size_table, CELLS[cell])
+        values["table"] = dict(values)
     return environment().get_template(f"{cell}.spice.j2").render(**values)
 
 

@@ -36,6 +36,7 @@ class Spec:
     targets: dict
     cdac: dict
     comparator: dict
+    switches: dict
 
     def corner(self, name):
         for corner in self.corners:
@@ -95,7 +96,7 @@ def read(path):
     table = load_toml(path, "spec file")
 
     _known(table, {"chip", "kit", "bits", "vdd", "sample_rate_msps", "corner", "limits", "targets", "cdac",
-                   "comparator"}, "", path)
+                   "comparator", "switches"}, "", path)
     corners = []
     for index, entry in enumerate(_get(table, "corner", list, "", path)):
         where = f"corner[{index}]."
@@ -116,11 +117,14 @@ def read(path):
                 _bounds(_get(table, "limits", dict, "", path), "limits", path),
                 _bounds(_get(table, "targets", dict, "", path), "targets", path),
                 _inputs(table.get("cdac", {}), "cdac", CDAC_KEYS, path),
-                _inputs(table.get("comparator", {}), "comparator", COMPARATOR_KEYS, path))
+                _inputs(table.get("comparator", {}), "comparator", COMPARATOR_KEYS, path),
+                _inputs(table.get("switches", {}), "switches", SWITCHES_KEYS, path))
 
 
 CDAC_KEYS = ("ktc_noise_lsb", "dnl_sigmas", "carry_units", "parasitic_fraction", "fixed_parasitic_ff", "grid_um")
 COMPARATOR_KEYS = ("input_ff", "wiring_xp_ff", "wiring_op_ff", "wiring_tail_ff", "wiring_input_ff")
+SWITCHES_KEYS = ("tracking_lsb", "track_ns", "boost_fraction", "settle_lsb", "settle_ns", "boot_unit_um",
+                 "wiring_gate_ff", "wiring_ct_ff")
 
 
 def _inputs(table, section, keys, path):

@@ -14,7 +14,8 @@ CHECKED = ("id", "gm", "sid")
 # points that missed on an earlier grid; they stay in the check after the grid was refined
 KEPT = {("nfet_01v8_lvt", "ff"): [(0.1643, 0.4875, 0.25, 0.1)],
         ("nfet_03v3_nvt", "tt"): [(0.5454, -0.1375, 0.375, 0.3)],
-        ("nfet_03v3_nvt", "ff"): [(0.5454, -0.1125, 0.375, 0.3)]}
+        ("nfet_03v3_nvt", "ff"): [(0.5454, -0.1125, 0.375, 0.3)],
+        ("pfet_01v8", "ff"): [(0.1994, 1.0125, 0.525, 1.35)]}
 
 
 def _list(text, option, kind=str):

@@ -94,6 +94,10 @@ def devices(kit="sky130", grid="full"):
             raise BrusarError(f"{path}: {key} is missing")
     reduced = table.get("reduced", {})
     margin = _numbers([table.get("bin_margin", 0.0)], "bin_margin", str(path))[0]
+    if grid == "reduced" and isinstance(reduced.get("vsb"), dict):
+        stray = [name for name in reduced["vsb"] if name not in table["devices"]]
+        if stray:
+            raise BrusarError(f"{path}: reduced.vsb.{stray[0]} names no device of the kit table")
     found = {}
     for name, entry in table["devices"].items():
         where = f"{path}: devices.{name}"
@@ -112,7 +116,8 @@ def devices(kit="sky130", grid="full"):
         if grid == "reduced":
             lengths = _subset(reduced.get("lengths", {}).get(name), lengths, f"{path}: reduced.lengths.{name}")
             vds = _subset(reduced.get("vds"), vds, f"{path}: reduced.vds")
-            vsb = _subset(reduced.get("vsb"), vsb, f"{path}: reduced.vsb")
+            values, key = _reduced_vsb(reduced.get("vsb"), name, path)
+            vsb = _subset(values, vsb, key)
         count = int(round((high - low) / step)) + 1
         vgs = tuple(round(low + index * step, 6) for index in range(count))
         geometries = tuple(_numbers(pair, "mismatch", where, 2) for pair in entry["mismatch"])
@@ -129,9 +134,21 @@ def devices(kit="sky130", grid="full"):
     return found
 
 
+def _reduced_vsb(value, name, path):
+    """reduced.vsb is one list for every device or a table of lists by device name; the list of this device."""
+    if isinstance(value, dict):
+        where = f"{path}: reduced.vsb.{name}"
+        if name not in value:
+            raise BrusarError(f"{where} is missing; a table of reduced.vsb names every device")
+        return value[name], where
+    return value, f"{path}: reduced.vsb"
+
+
 def _subset(values, full, where):
     if values is None:
         raise BrusarError(f"{where} is missing")
+    if not isinstance(values, list):
+        raise BrusarError(f"{where} must be a list of numbers")
     values = _axis(_numbers(values, where.rsplit(".", 1)[-1], where), where, where)
     stray = [value for value in values if value not in full]
     if stray:

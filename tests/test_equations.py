@@ -83,3 +83,43 @@ def test_comparator_offset_adds_the_latch_through_the_integration_gain():
     sigma = equations.comparator_offset(7.62, 0.0, 16.5, 0.9, 17.5, 1.0, 0.35, 0.89)
     assert sigma == pytest.approx(math.hypot(1.9774, 0.8270), rel=1e-3)
     assert equations.comparator_offset(7.62, 0.0, 16.5, 0.9, 17.5, 1e9, 0.35, 0.89) == pytest.approx(1.9774, rel=1e-3)
+
+
+# SAMPLING SWITCH AND DRIVERS
+
+def test_tracking_a_full_scale_step_to_a_quarter_lsb_takes_ln_1024_time_constants():
+    # differential full scale 2 VREF against 0.25 x 2 VREF / 256
+    assert equations.settling_taus(2 * 1.14, 0.25 * 2 * 1.14 / 256) == pytest.approx(math.log(1024), rel=1e-12)
+    with pytest.raises(ValueError, match="does not lie between"):
+        equations.settling_taus(1.0, 1.0)
+    with pytest.raises(ValueError, match="does not lie between"):
+        equations.settling_taus(1.0, 0.0)
+
+
+def test_switch_width_by_hand():
+    # 3900 ohm um x 4.2 pF x 6.931 / 27.8 ns = 4.084 um
+    assert equations.settling_width(3900, 4.2e-12, 6.931, 27.8e-9) == pytest.approx(4.084, rel=1e-3)
+
+
+def test_bootstrap_capacitor_and_its_boost_invert_each_other():
+    # 9 x 25 fF keeps 0.9 of VDD on the gate
+    assert equations.boot_capacitance(25e-15, 0.9) == pytest.approx(225e-15, rel=1e-9)
+    assert equations.boosted_fraction(225e-15, 25e-15) == pytest.approx(0.9, rel=1e-9)
+    with pytest.raises(ValueError):
+        equations.boot_capacitance(25e-15, 1.0)
+
+
+def test_group_load_counts_the_units_that_do_not_move_with_it_and_those_that_move_against_it():
+    # a 32-unit group of bit 7 moves with 96 others and nothing above it: 32 x 15.7 fF x 128 / 256
+    assert equations.group_load(32, 128, 0, 15.7e-15, 256) == pytest.approx(251.2e-15, rel=1e-9)
+    # a group of bit 6 while bit 7's 128 units step the other way: 32 x 15.7 fF x (256 - 64 + 128) / 256
+    assert equations.group_load(32, 64, 128, 15.7e-15, 256) == pytest.approx(628.0e-15, rel=1e-9)
+
+
+def test_driver_width_by_hand():
+    # 500 fF x (0.57 V / 123 uA/um + 2111 ohm um x ln(0.57 / 2.227 mV)) / 5 ns
+    expected = 500e-15 * (0.57 / 123e-6 + 2111 * math.log(0.57 / 2.227e-3)) / 5e-9
+    assert equations.driver_width(500e-15, 1.14, 123e-6, 2111, 2.227e-3, 5e-9) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(1.634, rel=1e-3)
+    with pytest.raises(ValueError, match="half the swing"):
+        equations.driver_width(500e-15, 1.14, 123e-6, 2111, 0.57, 5e-9)

@@ -31,14 +31,18 @@ def kit_copy(tmp_path, monkeypatch):
 
 # KIT TABLE
 
-def test_the_kit_table_gives_three_devices_with_25_mv_steps():
+def test_the_kit_table_gives_five_devices_with_25_mv_steps():
     found = tables.devices("sky130")
-    assert list(found) == ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"]
+    assert list(found) == ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_01v8", "pfet_01v8"]
     for device in found.values():
         assert device.vgs[1] - device.vgs[0] == pytest.approx(0.025)
     assert found["nfet_03v3_nvt"].vgs[0] < 0
     assert found["nfet_03v3_nvt"].lengths[0] == 0.5
     assert found["pfet_01v8_lvt"].polarity == -1
+    # the bootstrapped switch's source rises to VDD at ff, 1.26 V, so its table reaches past it
+    for name in ("nfet_01v8", "pfet_01v8"):
+        assert found[name].lengths[0] == 0.15 and found[name].lengths[-1] == 20.0
+        assert found[name].vsb[-1] >= 1.5
 
 
 def test_the_reduced_grid_is_a_subset_of_the_full_one():
@@ -48,9 +52,66 @@ def test_the_reduced_grid_is_a_subset_of_the_full_one():
             assert set(getattr(device, axis)) <= set(getattr(full[name], axis))
 
 
-def test_a_stray_reduced_value_fails(kit_copy):
-    kit_copy.write_text(kit_copy.read_text().replace("vsb = [0.0, 0.2]\n", "vsb = [0.0, 0.25]\n"))
-    with pytest.raises(BrusarError, match=r"reduced.vsb: 0.25 is not a line of the full grid"):
+def reduced_vsb(kit_copy, value):
+    """The kit table with its reduced.vsb line replaced."""
+    text = kit_copy.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("vsb = ") and "nfet_01v8 =" in line)
+    kit_copy.write_text(text.replace(line, f"vsb = {value}"))
+
+
+def test_the_reduced_vsb_may_be_one_list_for_every_device(kit_copy):
+    reduced_vsb(kit_copy, "[0.0, 0.2]")
+    assert {device.vsb for device in tables.devices("sky130", "reduced").values()} == {(0.0, 0.2)}
+
+
+def test_the_reduced_vsb_may_be_a_table_by_device(kit_copy):
+    reduced_vsb(kit_copy, "{ nfet_01v8_lvt = [0.0, 0.2], pfet_01v8_lvt = [0.0, 0.4], nfet_03v3_nvt = [0.0, 0.2], "
+                          "nfet_01v8 = [0.0, 0.6, 1.5], pfet_01v8 = [0.2, 0.4] }")
+    found = tables.devices("sky130", "reduced")
+    assert found["nfet_01v8"].vsb == (0.0, 0.6, 1.5)
+    assert found["pfet_01v8_lvt"].vsb == (0.0, 0.4)
+    assert found["pfet_01v8"].vsb == (0.2, 0.4)
+    # the full grid does not read it
+    assert tables.devices("sky130")["pfet_01v8"].vsb[-1] == 1.5
+
+
+def test_the_kit_table_gives_the_switch_its_body_effect_on_the_reduced_grid():
+    found = tables.devices("sky130", "reduced")
+    assert found["nfet_01v8"].vsb == tables.devices("sky130")["nfet_01v8"].vsb
+    assert found["nfet_01v8"].lengths[0] == 0.15
+    assert found["nfet_01v8_lvt"].vsb == (0.0, 0.2)
+
+
+def test_a_reduced_vsb_table_without_a_device_fails(kit_copy):
+    reduced_vsb(kit_copy, "{ nfet_01v8_lvt = [0.0, 0.2], pfet_01v8_lvt = [0.0, 0.2], nfet_03v3_nvt = [0.0, 0.2], "
+                          "nfet_01v8 = [0.0, 1.5] }")
+    with pytest.raises(BrusarError, match=r"sky130.toml: reduced.vsb.pfet_01v8 is missing"):
+        tables.devices("sky130", "reduced")
+    # the full grid does not need it
+    assert "pfet_01v8" in tables.devices("sky130")
+
+
+def test_a_reduced_vsb_entry_that_is_not_a_list_fails(kit_copy):
+    reduced_vsb(kit_copy, "{ nfet_01v8_lvt = [0.0, 0.2], pfet_01v8_lvt = [0.0, 0.2], nfet_03v3_nvt = 0.2, "
+                          "nfet_01v8 = [0.0, 1.5], pfet_01v8 = [0.0, 0.2] }")
+    with pytest.raises(BrusarError, match=r"reduced.vsb.nfet_03v3_nvt must be a list of numbers"):
+        tables.devices("sky130", "reduced")
+
+
+def test_a_reduced_vsb_table_that_names_no_device_fails(kit_copy):
+    reduced_vsb(kit_copy, "{ nfet_01v8_lvt = [0.0, 0.2], pfet_01v8_lvt = [0.0, 0.2], nfet_03v3_nvt = [0.0, 0.2], "
+                          "nfet_01v8 = [0.0, 1.5], pfet_01v8 = [0.0, 0.2], nfet_01v8_hvt = [0.0] }")
+    with pytest.raises(BrusarError, match=r"reduced.vsb.nfet_01v8_hvt names no device of the kit table"):
+        tables.devices("sky130", "reduced")
+
+
+@pytest.mark.parametrize("value, where", [("[0.0, 0.25]", "reduced.vsb"),
+                                          ("{ nfet_01v8_lvt = [0.0, 0.2], pfet_01v8_lvt = [0.0, 0.2], "
+                                           "nfet_03v3_nvt = [0.0, 0.2], nfet_01v8 = [0.0, 1.4], "
+                                           "pfet_01v8 = [0.0, 0.2] }", "reduced.vsb.nfet_01v8")])
+def test_a_stray_reduced_value_fails(kit_copy, value, where):
+    reduced_vsb(kit_copy, value)
+    with pytest.raises(BrusarError, match=rf"sky130.toml: {re.escape(where)}: (0.25|1.4) is not a line of the full grid"):
         tables.devices("sky130", "reduced")
 
 
@@ -292,7 +353,7 @@ def test_a_run_that_errors_names_the_deck_and_loses_nothing(tmp_path):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"])
+@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_01v8", "pfet_01v8"])
 def test_one_point_off_the_grid_agrees_with_ngspice_within_ten_percent(name, tmp_path):
     device = tables.devices("sky130", "reduced")[name]
     run = tables.Run(device, "tt", 27.0)
@@ -349,10 +410,28 @@ def test_the_thermal_generator_equals_the_whole_noise_where_flicker_is_negligibl
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name, parameter", [("nfet_01v8_lvt", "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"),
-                                             ("pfet_01v8_lvt", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt")])
+                                             ("pfet_01v8_lvt", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt"),
+                                             ("pfet_01v8", "sw_mm_vth0_sky130_fd_pr__pfet_01v8")])
 def test_avt_against_the_kits_own_mismatch_parameter(name, parameter):
     # the kit shifts each device's threshold by its parameter over sqrt(WL), so a pair's AVT is sqrt(2) times it
     text = (ngspice.kit_library().parent / "continuous" / "models_global.spice").read_text()
     single = float(re.search(rf"\b{parameter}\s*=\s*([-+0-9.eE]+)", text)[1])
     fit = tablecheck.pelgrom_file(REDUCED / name / "tt_27C.pelgrom.toml")
     assert fit["avt_mv_um"] == pytest.approx(1e3 * math.sqrt(2) * single, rel=0.10)
+
+
+@pytest.mark.ngspice
+def test_the_switch_on_resistance_from_the_table_agrees_with_ngspice_within_ten_percent(tmp_path):
+    # the bootstrapped switch at ss: gate VDD = 1.14 V above its source, which sits 1.14 V above the body
+    device = tables.devices("sky130", "reduced")["nfet_01v8"]
+    run = tables.Run(device, "ss", 110.0)
+    table = lookup.load(run.table(ROOT / "build" / "tables"))
+    point = (0.15, 1.14, 0.05, 1.14)
+    looked_up = 0.05 / table.at("id", *point)            # ohm um
+    # one finger of the switch, 4 um, which is also the table's width; a narrower device is not the table's
+    # per-um figure (a 1 um nfet_01v8 at ss has 24 to 31 % more R_on W; doc/tables.md, On-resistance)
+    ngspice.run(tablecheck.point_deck(device, "ss", 110.0, [point]), tmp_path, "points", "ss")
+    simulated = tablecheck.parse_points((tmp_path / "points.out").read_text(), 1, device, "points")[0]
+    assert looked_up == pytest.approx(0.05 / simulated["id"], rel=tables.ACCURACY_LIMIT)
+    # the body effect is in the table: R_on rises with the source
+    assert table.at("id", 0.15, 1.14, 0.05, 0.0) > table.at("id", 0.15, 1.14, 0.05, 0.6) > table.at("id", *point)

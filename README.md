@@ -8,16 +8,18 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 
 | Command | What it does |
 |---|---|
-| `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity |
+| `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
 | `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read, and runs the tests (pytest) |
 
 Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
-`brusar tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at the spec file's corners into gm/ID tables under build/tables/, fits Pelgrom coefficients to the kit's mismatch models, and exports each table in the layout of the gm/ID starter kit, which pygmid reads. brusar/lookup.py answers queries on them. `brusar tables accuracy` compares the tables with fresh ngspice runs, `brusar tables benchmark` times them against one process a bias point, and `brusar tables offset` compares the Pelgrom prediction of the comparator's pair with `brusar verify comparator`. The gm/ID tables notes in doc/ give the grid and the figures. The package pygmid (from PyPI) is installed by `make setup` for the test of the export.
+`brusar tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, nfet_01v8 and pfet_01v8 at the spec file's corners into gm/ID tables under build/tables/, fits Pelgrom coefficients to the kit's mismatch models, and exports each table in the layout of the gm/ID starter kit, which pygmid reads. brusar/lookup.py answers queries on them. `brusar tables accuracy` compares the tables with fresh ngspice runs, `brusar tables benchmark` times them against one process a bias point, and `brusar tables offset` compares the Pelgrom prediction of the comparator's pair with `brusar verify comparator`. The gm/ID tables notes in doc/ give the grid and the figures. The package pygmid (from PyPI) is installed by `make setup` for the test of the export.
 
 `brusar size comparator --spec specs/sar8_1v2.toml --trials 150 --seed 11` sizes the comparator. It prints a hand sizing from brusar/equations.py and the reduced tables, enqueues it as the first trial, and runs an Optuna study with the TPE sampler, one trial after another, in which libngspice keeps each corner's circuits loaded and every candidate is simulated at every corner of the spec file. The study lives in build/sizing/comparator.db, so an interrupted search resumes where it stopped; `--storage` takes any URL of Optuna's RDB storage. It rewrites cells/comparator.sizes.toml, cells/comparator.spice and the sizing record cells/comparator.sizing.toml, which `brusar verify comparator --record` simulates again. The comparator notes in doc/ give the figures. The search needs `make tables` first.
 
 `brusar size cdac --spec specs/sar8_1v2.toml --extracted build/extracted/cdac.spice` sizes the CDAC's unit from the spec file and the extracted cell (`make extract` writes it), and rewrites cells/cdac.sizes.toml and cells/cdac.spice. The CDAC notes in doc/ give its figures.
+
+`brusar size switches --spec specs/sar8_1v2.toml --extracted build/extracted/cdac.spice` sizes the bootstrapped sampling switch and the bottom-plate drivers from the hand equations, the tables of nfet_01v8 and pfet_01v8 and the extracted cdac's bit lines, and rewrites cells/bootswitch.sizes.toml, cells/drivers.sizes.toml and their netlists. The sampling switches notes in doc/ give the figures of the switches bench.
 
 ## Sign-off
 
