@@ -10,7 +10,7 @@ from brusar.layout import comparator
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "cells" / "comparator.sizes.toml"
 CASE = ROOT / "tests" / "cases" / "comparator.sizes.toml"  # a fixed table that the edit below matches
-METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20)}
+METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
 
 
 def read(path):
@@ -20,7 +20,7 @@ def read(path):
 
 
 def port_labels(layout):
-    """Each label in the top cell that sits on drawn metal of its own layer, by name."""
+    """Each label in the top cell that sits on drawn metal of its own layer, by name, with its place."""
     top = layout.top_cell()
     found = {}
     for text_layer, drawn_layer in METALS.items():
@@ -28,7 +28,7 @@ def port_labels(layout):
         for shape in top.shapes(layout.layer(*text_layer)).each():
             point = shape.text.trans.disp
             if drawn.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
-                found[shape.text.string] = text_layer
+                found[shape.text.string] = point
     return found
 
 

@@ -6,31 +6,12 @@ import pytest
 from brusar import cdac, cli
 from brusar.errors import BrusarError
 from brusar.layout import bootswitch, drivers
+from test_layout_comparator import port_labels, read
 
 ROOT = Path(__file__).resolve().parents[1]
-METALS = {(68, 5): (68, 20), (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
 GENERATORS = {"bootswitch": bootswitch, "drivers": drivers}
 CAPM = (89, 44)
 NWELL = (64, 20)
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def port_labels(layout):
-    """Each label in the top cell that sits on drawn metal of its own layer, by name, with its place."""
-    top = layout.top_cell()
-    found = {}
-    for text_layer, drawn_layer in METALS.items():
-        drawn = db.Region(top.begin_shapes_rec(layout.layer(*drawn_layer)))
-        for shape in top.shapes(layout.layer(*text_layer)).each():
-            point = shape.text.trans.disp
-            if drawn.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
-                found[shape.text.string] = point
-    return found
 
 
 def drawn(layout, spec):
