@@ -113,8 +113,7 @@ def test_stress_agrees_with_the_node_voltages_at_its_worst_instant(schematic_tt,
     # read the device's three nets at that instant and take the difference by hand
     instance, name = device.split(".")
     drain, gate, source = switches.devices()[name]
-    ports = {"SAMPLE": "v(sample)", "VDD": "v(vdd)", "VIN": "v(vinp)" if instance == "xsp" else "v(vinn)",
-             "VOUT": "v(topp)" if instance == "xsp" else "v(topn)"}
+    ports = switches.INSTANCES[instance]
     def at(net):
         if net == "VSS":
             return 0.0

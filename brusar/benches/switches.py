@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -107,11 +106,15 @@ def _node_map(instance, ports):
     return name
 
 
+# the two switches of the conversion deck and the deck's nets on their ports
+INSTANCES = {"xsp": {"SAMPLE": "v(sample)", "VIN": "v(vinp)", "VOUT": "v(topp)", "VDD": "v(vdd)"},
+             "xsn": {"SAMPLE": "v(sample)", "VIN": "v(vinn)", "VOUT": "v(topn)", "VDD": "v(vdd)"}}
+
+
 def stress_probes(schematic=SCHEMATIC):
     nets = sorted({net for terminals in devices(schematic).values() for net in terminals})
     probes = []
-    for instance, ports in (("xsp", {"SAMPLE": "v(sample)", "VIN": "v(vinp)", "VOUT": "v(topp)", "VDD": "v(vdd)"}),
-                            ("xsn", {"SAMPLE": "v(sample)", "VIN": "v(vinn)", "VOUT": "v(topn)", "VDD": "v(vdd)"})):
+    for instance, ports in INSTANCES.items():
         name = _node_map(instance, ports)
         probes += [name(net) for net in nets if net != "VSS"]
     return sorted(set(probes))
@@ -120,8 +123,7 @@ def stress_probes(schematic=SCHEMATIC):
 def stress(wave, schematic=SCHEMATIC, where="switches"):
     """The largest |Vgs|, |Vgd| or |Vds| of any device of either bootswitch."""
     worst = None
-    for instance, ports in (("xsp", {"SAMPLE": "v(sample)", "VIN": "v(vinp)", "VOUT": "v(topp)", "VDD": "v(vdd)"}),
-                            ("xsn", {"SAMPLE": "v(sample)", "VIN": "v(vinn)", "VOUT": "v(topn)", "VDD": "v(vdd)"})):
+    for instance, ports in INSTANCES.items():
         name = _node_map(instance, ports)
         mapped = {f"{instance}.{device}": tuple("0" if net == "VSS" else name(net) for net in terminals)
                   for device, terminals in devices(schematic).items()}
