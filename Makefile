@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)  # pytest workers, each with its own run folders and one thread a ngspice
 CELLS = comparator cdac bootswitch drivers
 VERIFIED = comparator cdac  # the cells that brusar verify has benches for
 
@@ -32,7 +33,7 @@ $(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
 tables: setup $(REDUCED_TABLES)
 
 test: setup tables
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n $(JOBS)
 
 verify: cells
 	for cell in $(VERIFIED); do $(PYTHON) -m brusar.cli verify $$cell || exit 1; done

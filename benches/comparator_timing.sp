@@ -14,9 +14,9 @@ Cload_n outn 0 {{ load }}
 Vclk clk 0 pulse(0 {vdd} {{ reset }} {{ edge }} {{ edge }} {{ evaluate - edge }} {{ evaluate + reset }})
 
 * TOP PLATES
-* One top plate is 256 units of a 2 x 2 um MIM at about 9.2 fF each. The switches bias
-* the plates while CLK is low and open before each decision, so the plates float through
-* the decision and the reset that follows it.
+* Each top plate is 2.4 pF, less than the 4.0 pF of the drawn array, so the kickback reads
+* high. The switches bias the plates while CLK is low and open before each decision, so the
+* plates float through the decision and the reset that follows it.
 Ctop_p inp 0 {{ top_plate }}
 Ctop_n inn 0 {{ top_plate }}
 Sbias_p inp biasp bias 0 bias_switch

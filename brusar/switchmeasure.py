@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy import optimize
 
 from brusar import measure
 from brusar.measure import MeasureError, _checked
@@ -36,11 +37,46 @@ def on_resistance(vin, current, vds, where="switch"):
 
 # TRACKING AND HOLD
 
-def tracking_error(t, vdiff_out, vdiff_in, at, where="switch"):
-    """|vout - vin| of the differential signals at the instant at, interpolated, in V."""
-    w = _checked(where, t=t, vdiff_out=vdiff_out, vdiff_in=vdiff_in)
-    _inside(where, w["t"], at, "the tracking instant")
-    return float(abs(np.interp(at, w["t"], w["vdiff_out"]) - np.interp(at, w["t"], w["vdiff_in"])))
+def tracking_error(t, vin, openings, held, span, where="switch"):
+    """Worst |held sample - input| over the openings, with the input read at each opening plus one delay.
+
+    The delay is common to every opening and chosen within span (low, high) for the least sum
+    of squares: a fixed aperture delay shifts every sample alike and costs the converter
+    nothing, while what changes from one sample to the next is tracking error. Returns
+    (volts, delay, index of the worst opening).
+    """
+    w = _checked(where, t=t, vin=vin)
+    openings = np.asarray(openings, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if openings.size < 2 or openings.size != held.size:
+        raise MeasureError(f"{where}: {openings.size} openings for {held.size} held samples; two or more "
+                           f"of each are needed")
+    if not np.all(np.isfinite(held)):
+        raise MeasureError(f"{where}: a held sample is not a number")
+    low, high = span
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise MeasureError(f"{where}: the delay span {low!r} to {high!r} is garbled")
+    for number, at in enumerate(openings):
+        _inside(where, w["t"], float(at) + low, f"opening {number} less the shortest delay")
+        _inside(where, w["t"], float(at) + high, f"opening {number} plus the longest delay")
+
+    def residual(delay):
+        return held - np.interp(openings + delay, w["t"], w["vin"])
+
+    # the sum of squares has one minimum within a span much shorter than the input's period
+    grid = np.linspace(low, high, 201)
+    start = int(np.argmin([np.sum(residual(d) ** 2) for d in grid]))
+    bracket = (grid[max(start - 1, 0)], grid[min(start + 1, grid.size - 1)])
+    found = optimize.minimize_scalar(lambda d: np.sum(residual(d) ** 2), bounds=bracket, method="bounded",
+                                     options={"xatol": 1e-6 * (high - low)})
+    delay = float(found.x)
+    edge = 0.01 * (high - low)
+    if delay < low + edge or delay > high - edge:
+        raise MeasureError(f"{where}: the held samples match the input best at a delay of {delay:.4g} s, at the "
+                           f"edge of the span {low:.4g} to {high:.4g} s")
+    error = residual(delay)
+    i = int(np.argmax(np.abs(error)))
+    return float(abs(error[i])), delay, i
 
 
 def held_samples(t, v, instants, where="switch"):

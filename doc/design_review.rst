@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's design review found eleven faults, each fixed in the plan. This table names, for each finding, the test or run that covers it in this repository, or says that it is still open and which part of the work will cover it. A second review of the plan, made by reading it and not by simulation, added two cases, listed after it.
+A design review of sar8 before any block was built found eleven faults, and the design was changed for each. This table names, for each finding, the test or run that covers it in this repository, or says that it is still open and which part of the work will cover it. A second review, made by reading the design and not by simulation, added two cases, listed after it.
 
 First review
 ------------
@@ -42,7 +42,7 @@ First review
      - Bit 1 takes one diagonal of the four centre places, and bit 0 with the terminating unit the other. tests/test_layout_centroid.py checks each limit of brusar.layout.centroid with a case at it and one just past it, and the check passes on the drawn cell (bit 0 and the terminating unit each at 0.7071 pitch, together on the centre).
    * - 10
      - The bootstrap switch overstressed a device, and reset left the bootstrap capacitor uncharged.
-     - The bootswitch cell has a cascode nfet_01v8 with its gate on VDD above the discharge device, and its boost and charge PMOS sit in an n-well on the capacitor's top plate. Reset holds the hold phase and the switches bench discards its first conversion. The bench prints stress_v over full-scale steps to both rails and a full-scale sine, and the row switch_stress in signoff/sar8.toml holds it at 1.98 V. After extraction it gives 1.555, 1.438 and 1.593 V at tt, ss and ff, and 1.449 V at the fast, hot, low-supply crossing (ff, 110 C, 1.14 V) and 1.509 V at ss and -40 C (`signoff sim signoff/sar8.toml switches`). On the schematics the same steps give 1.80 V at tt and 1.81 V at ff. The sampling switches notes, sections Figures after extraction and Crossings, give the figures and the runs.
+     - The bootswitch cell has a cascode nfet_01v8 with its gate on VDD above the discharge device, and its boost and charge PMOS sit in an n-well on the capacitor's top plate. Reset holds the hold phase and the switches bench discards its first conversion. The bench prints stress_v over full-scale steps to both rails and a full-scale sine, and the row switch_stress in signoff/sar8.toml holds it at 1.98 V. After extraction it gives 1.555, 1.577 and 1.593 V at tt, ss and ff, and 1.582 V at the fast, hot, low-supply crossing (ff, 110 C, 1.14 V) and 1.509 V at ss and -40 C (`signoff sim signoff/sar8.toml switches`, with `--at` for the crossings). On the schematics it gives 1.795 V at tt and 1.810 V at ff (`signoff sim signoff/sar8.toml switches --schematic`). The sampling switches notes, sections Figures after extraction and Crossings, give the figures and the runs.
    * - 11
      - A 4.5 um pitch leaves no room for met3 between MIM units.
      - Met3 is kept out of the array except the bottom plates, and the bit lines run on met1 under a met2 shield, so the pitch is 4.395 um for a 2.65 um unit. DRC of the cdac cell passes in `signoff run signoff/sar8.toml`. The area row is open until the top cell is drawn.
@@ -50,7 +50,7 @@ First review
 Second review
 -------------
 
-A second review of the plan read the plan and the specification and simulated nothing. Both of its cases concern parts that are not built yet, so each rule is written into the pending row of the part that must keep it.
+A second review read the design and the specification and simulated nothing. Both of its cases concern parts that are not built yet, so each rule is written into the pending row of the part that must keep it.
 
 .. list-table::
    :header-rows: 1

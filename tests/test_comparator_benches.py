@@ -88,11 +88,10 @@ def test_the_searchs_predicted_noise_agrees_with_the_noise_bench(noise_tt, score
 
 
 @pytest.mark.ngspice
-def test_noise_repeats_under_one_seed(tmp_path, monkeypatch):
-    monkeypatch.setattr(comparator, "PER_LEVEL", 6)
+def test_noise_repeats_under_one_seed(tmp_path):
     header = write_header(tmp_path)
-    first = comparator.noise(header, SCHEMATIC, TT.vdd, tmp_path / "first", "tt")
-    second = comparator.noise(header, SCHEMATIC, TT.vdd, tmp_path / "second", "tt")
+    first = comparator.noise(header, SCHEMATIC, TT.vdd, tmp_path / "first", "tt", per_level=6)
+    second = comparator.noise(header, SCHEMATIC, TT.vdd, tmp_path / "second", "tt", per_level=6)
     assert first == second
     assert (tmp_path / "first" / "noise.txt").read_text() == (tmp_path / "second" / "noise.txt").read_text()
 

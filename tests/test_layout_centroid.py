@@ -7,6 +7,7 @@ import pytest
 
 from brusar import cdac
 from brusar.errors import BrusarError
+from brusar.layout import cdac as generator
 from brusar.layout import centroid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -256,7 +257,6 @@ def test_module_runs_from_the_command_line(clean):
 
 
 def test_generated_cdac_passes(tmp_path):
-    generator = pytest.importorskip("brusar.layout.cdac")
     out = generator.write(ROOT / "cells" / "cdac.sizes.toml", tmp_path / "cdac.gds")
     result = centroid.check(out)
     assert result.passed, result.findings

@@ -15,6 +15,7 @@ CELLS = ("bootswitch", "drivers", "cdac")
 
 def test_trial_codes_follow_the_sar_register_of_the_timing_table():
     assert switches.trial_codes(0b10101010) == [128, 128, 192, 160, 176, 168, 172, 170, 171]
+    assert switches.trial_codes(0b01010101) == [128, 128, 64, 96, 80, 88, 84, 86, 85]
     assert switches.trial_codes(0) == [128, 128, 64, 32, 16, 8, 4, 2, 1]
     assert switches.trial_codes(255)[-1] == 255
 
@@ -30,8 +31,13 @@ def test_the_p_side_takes_the_code_and_the_n_side_its_complement():
 
 # SETTLING
 
-def _plates(steps, stop, vdd, stuck=None, tau=0.2e-9):
-    """Bottom-plate waveforms that follow the trial codes as first-order steps; a stuck net never moves."""
+def _plates(steps, stop, vdd, stuck=None, tau=0.2e-9, slow=None, moved=None, stops_at=None):
+    """Bottom-plate waveforms that follow the trial codes as first-order steps.
+
+    A stuck net never moves, a slow net (name, tau) settles with its own time constant, a
+    moved net (name, time) flips at that step whatever its bit does, and a net of stops_at
+    (name, volts) heads for that level instead of its rail.
+    """
     t = np.linspace(0.0, stop, 200001)
     wave = {"time": t}
     for net in switches.bottoms():
@@ -41,14 +47,33 @@ def _plates(steps, stop, vdd, stuck=None, tau=0.2e-9):
         for time, code in steps:
             one = (code >> bit) & 1
             target = vdd * ((1 - one) if side == "p" else one)
+            if moved and (net, time) == moved:
+                target = vdd - level
+            if stops_at and net == stops_at[0] and level is not None and target != level:
+                target = stops_at[1]
             if level is None:
                 v[:] = target
             elif net != stuck:
+                constant = slow[1] if slow and net == slow[0] else tau
                 now = t >= time + switches.EDGE
-                v[now] = target + (v[now] - target) * np.exp(-(t[now] - time - switches.EDGE) / tau)
+                v[now] = target + (v[now] - target) * np.exp(-(t[now] - time - switches.EDGE) / constant)
             level = target
         wave[f"v({net})"] = v
     return t, wave
+
+
+def _conversion():
+    """The trial codes of the bench's third conversion, from a start at 0 and 100 ns a step."""
+    return [(100e-9 * k, code) for k, code in enumerate(switches.trial_codes(switches.FINAL_CODE))], 1e-6
+
+
+def test_the_final_code_moves_every_bit_line_and_bit_7_falls_as_bit_6_rises():
+    codes = switches.trial_codes(switches.FINAL_CODE)
+    moved = 0
+    for last, code in zip(codes, codes[1:]):
+        moved |= last ^ code
+    assert moved == 0xFF
+    assert (codes[1], codes[2]) == (0b10000000, 0b01000000)
 
 
 def test_settling_of_first_order_plates_by_hand():
@@ -57,15 +82,54 @@ def test_settling_of_first_order_plates_by_hand():
     t, wave = _plates(steps, stop, 1.2)
     # from the edge's middle: EDGE / 2 + tau ln(1.2 V / 2.34 mV)
     expected = switches.EDGE / 2 + 0.2e-9 * np.log(1.2 / (0.25 * equations.lsb(1.2)))
-    assert switches.settling(t, wave, steps, stop, 1.2, "plates") == pytest.approx(expected, rel=0.01)
+    settled, _ = switches.settling(t, wave, steps, stop, 1.2, "plates")
+    assert settled == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("net", ["bp7a", "bn0"])
+def test_the_slowest_plate_is_found_first_or_last_in_net_order(net):
+    steps, stop = _conversion()
+    t, wave = _plates(steps, stop, 1.2, slow=(net, 0.5e-9))
+    settled, slowest = switches.settling(t, wave, steps, stop, 1.2, "plates")
+    assert slowest == net
+    expected = switches.EDGE / 2 + 0.5e-9 * np.log(1.2 / (0.25 * equations.lsb(1.2)))
+    assert settled == pytest.approx(expected, rel=0.01)
 
 
 def test_a_bit_line_that_does_not_move_fails():
     stop = 1e-6
     steps = [(0.0, 128), (1e-7, 192)]
     t, wave = _plates(steps, stop, 1.2, stuck="bn6a")
-    with pytest.raises(BenchError, match="bn6a did not move"):
+    with pytest.raises(BenchError, match="bn6a ends the step at 1e-07 s at 0 V"):
         switches.settling(t, wave, steps, stop, 1.2, "plates")
+
+
+def test_a_bit_line_that_moves_while_its_bit_stays_fails():
+    steps, stop = _conversion()
+    # bit 5 keeps its value from step 4 (0101 0000) to step 5 (0101 1000)
+    t, wave = _plates(steps, stop, 1.2, moved=("bp5", steps[5][0]))
+    with pytest.raises(BenchError, match="bp5 ends the step at 5e-07 s at .* V, outside .* of the 1.2 V"):
+        switches.settling(t, wave, steps, stop, 1.2, "plates")
+
+
+def test_a_plate_that_stops_short_of_its_rail_fails():
+    steps, stop = _conversion()
+    t, wave = _plates(steps, stop, 1.2, stops_at=("bn7b", 0.65))
+    with pytest.raises(BenchError, match="bn7b ends the step at 2e-07 s at 0.65 V, outside .* of the 0 V"):
+        switches.settling(t, wave, steps, stop, 1.2, "plates")
+
+
+def test_trial_steps_that_move_no_plate_fail():
+    steps = [(0.0, 128), (1e-7, 128), (2e-7, 128)]
+    t, wave = _plates(steps, 1e-6, 1.2)
+    with pytest.raises(BenchError, match="plates: no bottom plate moved"):
+        switches.settling(t, wave, steps, 1e-6, 1.2, "plates")
+
+
+@pytest.mark.parametrize("net, code, level", [("bp7a", 0x80, 0.0), ("bp7a", 0x00, 1.2), ("bn7a", 0x80, 1.2),
+                                              ("bn0", 0x01, 1.2), ("bp0", 0x01, 0.0), ("bn3", 0xF7, 0.0)])
+def test_plate_levels_follow_the_code_and_side(net, code, level):
+    assert switches.plate_level(net, code, 1.2, 0.0) == level
 
 
 # DEVICES
@@ -82,6 +146,24 @@ def test_a_schematic_without_mosfets_fails(tmp_path):
     path.write_text(".subckt bootswitch SAMPLE VIN VOUT VDD VSS\n.ends\n")
     with pytest.raises(BenchError, match="no MOSFET"):
         switches.devices(path)
+
+
+@pytest.mark.parametrize("worse, better", [("xsn", "xsp"), ("xsp", "xsn")])
+def test_stress_is_the_worse_of_the_two_switches_in_either_order(worse, better):
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    wave = {"time": t, **{probe: np.zeros_like(t) for probe in switches.stress_probes()}}
+    wave[f"v({worse}.gate)"] = np.array([0.0, 1.9, 0.0, 0.0])
+    wave[f"v({better}.gate)"] = np.array([0.0, 0.0, 1.7, 0.0])
+    volts, device, which, at = switches.stress(wave)
+    assert device.startswith(f"{worse}.")
+    assert volts == pytest.approx(1.9)
+    assert at == pytest.approx(1e-9)
+
+
+def test_the_lowest_bootstrap_bottom_plate_of_either_switch():
+    for low, other in (("xsp", "xsn"), ("xsn", "xsp")):
+        wave = {f"v({low}.cb)": np.array([0.0, -0.3, 0.6]), f"v({other}.cb)": np.array([0.0, -0.1, 0.6])}
+        assert switches.lowest_cb(wave) == pytest.approx(-0.3)
 
 
 # ON THE SCHEMATIC

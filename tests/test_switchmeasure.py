@@ -40,20 +40,62 @@ def test_garbled_on_resistance_sweep_fails():
 
 # TRACKING AND HOLD
 
-def test_tracking_error_is_interpolated_and_unsigned():
-    t = [0.0, 1e-9, 2e-9]
-    assert sm.tracking_error(t, [0, -2e-3, 0], [0, 0, 0], 0.5e-9) == pytest.approx(1e-3)
-    assert sm.tracking_error(t, [0, 0, 0], [0, -2e-3, 0], 1.5e-9) == pytest.approx(1e-3)
+def sine_openings(delay=-2.5e-9, errors=()):
+    """A 469 kHz differential sine of 1.2 V, opened every 1 us and held as the input a delay later, plus (index, volts) errors.
+
+    Openings 7 and 23 fall on the sine's peaks, where a shift of the delay cannot take up an error.
+    """
+    t = np.linspace(0.0, 34e-6, 340001)
+    vin = 1.2 * np.sin(2 * np.pi * 468.75e3 * t)
+    openings = 1e-6 * np.arange(1, 33) + 0.1e-9
+    held = 1.2 * np.sin(2 * np.pi * 468.75e3 * (openings + delay))
+    for index, volts in errors:
+        held[index] += volts
+    return t, vin, openings, held
 
 
-def test_tracking_error_outside_the_waveform_fails():
-    sm.tracking_error([0, 1e-9], [0, 0], [0, 0], 1e-9)
-    with pytest.raises(MeasureError, match="track.raw: the tracking instant at 1.01e-09 s lies outside"):
-        sm.tracking_error([0, 1e-9], [0, 0], [0, 0], 1.01e-9, where="track.raw")
-    with pytest.raises(MeasureError, match="vdiff_in holds a value that is not a number"):
-        sm.tracking_error([0, 1e-9], [0, 0], [0, math.nan], 0.5e-9)
-    with pytest.raises(MeasureError, match="time runs backwards"):
-        sm.tracking_error([0, 2e-9, 1e-9], [0, 0, 0], [0, 0, 0], 0.5e-9)
+def test_tracking_error_takes_out_one_aperture_delay():
+    t, vin, openings, held = sine_openings()
+    volts, delay, _ = sm.tracking_error(t, vin, openings, held, (-10e-9, 15e-9))
+    assert delay == pytest.approx(-2.5e-9, abs=2e-12)
+    assert volts < 0.01 * LSB
+    # without the delay the same samples miss the input by about 3.5 mV
+    assert np.max(np.abs(held - np.interp(openings, t, vin))) > 0.3 * LSB
+
+
+@pytest.mark.parametrize("worse, other", [(7, 23), (23, 7)])
+def test_tracking_error_is_the_worst_opening_in_either_order(worse, other):
+    t, vin, openings, held = sine_openings(errors=[(worse, -0.3 * LSB), (other, 0.2 * LSB)])
+    volts, delay, worst = sm.tracking_error(t, vin, openings, held, (-10e-9, 15e-9))
+    assert worst == worse
+    assert volts == pytest.approx(0.3 * LSB, rel=0.01)
+    assert delay == pytest.approx(-2.5e-9, abs=0.1e-9)
+
+
+def test_tracking_error_just_past_a_quarter_lsb():
+    t, vin, openings, held = sine_openings(errors=[(7, 0.26 * LSB)])
+    volts, _, _ = sm.tracking_error(t, vin, openings, held, (-10e-9, 15e-9))
+    assert 0.25 * LSB < volts < 0.27 * LSB
+
+
+def test_tracking_error_with_a_delay_outside_its_span_fails():
+    t, vin, openings, held = sine_openings(delay=-12e-9)
+    with pytest.raises(MeasureError, match="sine.raw: the held samples match the input best at a delay of"):
+        sm.tracking_error(t, vin, openings, held, (-10e-9, 15e-9), where="sine.raw")
+
+
+def test_garbled_or_missing_tracking_input_fails():
+    t, vin, openings, held = sine_openings()
+    with pytest.raises(MeasureError, match="32 openings for 31 held samples"):
+        sm.tracking_error(t, vin, openings, held[:31], (-10e-9, 15e-9))
+    with pytest.raises(MeasureError, match="a held sample is not a number"):
+        sm.tracking_error(t, vin, openings, np.where(openings > 5e-6, math.nan, held), (-10e-9, 15e-9))
+    with pytest.raises(MeasureError, match="vin holds a value that is not a number"):
+        sm.tracking_error(t, np.where(t > 5e-6, math.nan, vin), openings, held, (-10e-9, 15e-9))
+    with pytest.raises(MeasureError, match="opening 31 plus the longest delay .* lies outside"):
+        sm.tracking_error(t, vin, openings + 2e-6, held, (-10e-9, 15e-9))
+    with pytest.raises(MeasureError, match="span .* is garbled"):
+        sm.tracking_error(t, vin, openings, held, (15e-9, -10e-9))
 
 
 def test_held_samples_at_each_instant():

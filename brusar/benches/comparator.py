@@ -41,7 +41,7 @@ BOUND = 32e-3  # V, half the search range
 BISECTIONS = 11  # leaves a bracket of 31 uV
 RESOLUTION = 50e-6
 
-TOP_PLATE = 2.4e-12  # 256 units of 2 x 2 um MIM at about 9.2 fF
+TOP_PLATE = 2.4e-12  # the search was scored on it; the drawn array's 4.0 pF would kick back less
 
 
 @dataclass(frozen=True)

@@ -12,13 +12,15 @@ STEPS = 9
 EDGE = 0.2e-9              # of SAMPLE and the trial-code inputs
 RESET = 200e-9             # SAMPLE low before the first conversion, so the bootstrap capacitor is charged
 SENSE = 0.01               # V across the switch while its on-resistance is read
-TRACKING_LSB = 0.25        # the band within which a bottom plate counts as settled
+SETTLE_LSB = 0.25          # the band within which a bottom plate counts as settled
 SINE_SAMPLES, SINE_CYCLES = 32, 15   # coherent: 15 periods of the input in 32 conversions
 HELD_AFTER = 20e-9         # a held sample is read this long after the switch opens
 PEDESTAL_BEFORE, PEDESTAL_AFTER = 0.1e-9, (5e-9, 10e-9)
-# trial codes of the third conversion: the SAR sequence that ends in 1010 1010, so every bit
-# line moves and bit 6 and bit 4 move both ways
-FINAL_CODE = 0b10101010
+# trial codes of the third conversion: the SAR sequence that ends in 0101 0101, so every bit
+# line moves, bit 7 falls as bit 6 rises in step 2, and bits 5, 3 and 1 move both ways
+FINAL_CODE = 0b01010101
+# the aperture delay that the tracking figure may take out, from the opening instant
+APERTURE = (-10e-9, 15e-9)
 
 
 # INPUTS
@@ -133,6 +135,11 @@ def stress(wave, schematic=SCHEMATIC, where="switches"):
     return worst
 
 
+def lowest_cb(wave):
+    """The lowest voltage of either switch's bootstrap capacitor bottom plate, which dips below VSS as track begins."""
+    return float(min(np.min(wave[f"v({instance}.cb)"]) for instance in INSTANCES))
+
+
 # BENCHES
 
 def _paths(header_path, netlist_path):
@@ -181,27 +188,48 @@ def conversion_deck(header, netlist, vdd, sine=False):
     return deck, probes, steps, stop
 
 
-def settling(t, wave, steps, stop, vdd, where):
-    """The longest settling of any bottom plate over the trial steps; every bit line of a changed bit must move."""
-    band = TRACKING_LSB * equations.lsb(vdd)
-    slowest = 0.0
-    groups = {cdac.bottom_net(side, group.name).lower(): group.bit for side in cdac.SIDES for group in cdac.GROUPS}
+def plate_level(net, code, vrefp, vrefn):
+    """The level that a bottom plate must reach for a trial code: the P side takes the complement."""
+    side, bit = net[1].upper(), _bits()[net]
+    one = bool(code >> bit & 1)
+    return vrefp if one != (side == "P") else vrefn
+
+
+def _bits():
+    return {cdac.bottom_net(side, group.name).lower(): group.bit for side in cdac.SIDES for group in cdac.GROUPS}
+
+
+def settling(t, wave, steps, stop, vdd, where, vrefn=0.0):
+    """The longest settling of any bottom plate over the trial steps, and the net that took it.
+
+    Each plate must end every step within the band of the rail that its code bit gives it, and
+    it must move exactly when its bit changes.
+    """
+    band = SETTLE_LSB * equations.lsb(vdd)
+    slowest = (0.0, None)
     for (_, last), (time, code), (after, _) in zip(steps[:-1], steps[1:], steps[2:] + [(stop, None)]):
         changed = last ^ code
         for net in bottoms():
             column = wave[f"v({net})"]
+            expected = plate_level(net, code, vdd, vrefn)
             before = np.interp(time - EDGE, t, column)
             final = np.interp(after - EDGE, t, column)
+            if abs(final - expected) > band:
+                raise BenchError(f"{where}: {net} ends the step at {time:.4g} s at {final:.4g} V, outside "
+                                 f"+-{band:.4g} V of the {expected:.4g} V that trial code {code:08b} asks")
             moved = abs(final - before) > vdd / 2
-            if moved != bool(changed >> groups[net] & 1):
+            if moved != bool(changed >> _bits()[net] & 1):
                 raise BenchError(f"{where}: {net} {'moved' if moved else 'did not move'} at {time:.4g} s, where the "
                                  f"trial code went from {last:08b} to {code:08b}")
             if not moved:
                 continue
             inside = (t >= time) & (t <= after - EDGE)
-            settled = switchmeasure.settle_time(t[inside], column[inside], time + EDGE / 2, final, band,
+            settled = switchmeasure.settle_time(t[inside], column[inside], time + EDGE / 2, expected, band,
                                                 where=f"{where}: {net} at {time:.4g} s")
-            slowest = max(slowest, settled)
+            if slowest[1] is None or settled > slowest[0]:
+                slowest = (settled, net)
+    if slowest[1] is None:
+        raise BenchError(f"{where}: no bottom plate moved over the trial steps")
     return slowest
 
 
@@ -215,19 +243,19 @@ def steps_bench(header, netlist, vdd, folder, corner=""):
     vin = wave["v(vinp)"] - wave["v(vinn)"]
     top = wave["v(topp)"] - wave["v(topn)"]
 
-    # tracking, pedestal and droop in the second conversion
+    # pedestal and droop in the second conversion
     opened = _conversion_start(1) + PERIOD
-    tracking = switchmeasure.tracking_error(t, top, vin, opened - PEDESTAL_BEFORE, where=where)
     pedestal = switchmeasure.pedestal(t, top, opened, PEDESTAL_BEFORE, PEDESTAL_AFTER, where=where)
     droop = switchmeasure.droop(t, top, opened + PEDESTAL_AFTER[1], _conversion_start(2), where=where)
 
     # settling of every bottom plate that moves in the third conversion
-    slowest = settling(t, wave, steps, stop, vdd, where)
+    slowest, net = settling(t, wave, steps, stop, vdd, where)
     third = _conversion_start(2)
     charge = switchmeasure.supply_charge(t, -wave["i(vrefp)"], third, third + STEPS * PERIOD, where=where)
     worst = stress(wave, where=where)
-    return {"tracking_lsb": tracking / lsb, "pedestal_lsb": pedestal / lsb, "droop_lsb": droop / lsb,
-            "settle_ns": 1e9 * slowest, "vrefp_charge_pc": 1e12 * charge, "stress_steps_v": worst[0]}
+    return {"pedestal_lsb": pedestal / lsb, "droop_lsb": droop / lsb,
+            "settle_ns": 1e9 * slowest, "settle_bit": _bits()[net], "vrefp_charge_pc": 1e12 * charge, "stress_steps_v": worst[0],
+            "cb_steps_v": lowest_cb(wave)}
 
 
 def sine_bench(header, netlist, vdd, folder, corner=""):
@@ -235,12 +263,15 @@ def sine_bench(header, netlist, vdd, folder, corner=""):
     ngspice.run(deck, folder, "switches_sine", corner)
     path = Path(folder) / "conversion.txt"
     wave = read_columns(path, ["time", *probes])
-    where = str(path)
+    where, lsb = str(path), equations.lsb(vdd)
     top = wave["v(topp)"] - wave["v(topn)"]
-    instants = [_conversion_start(k) + PERIOD + HELD_AFTER for k in range(1, SINE_SAMPLES + 1)]
-    held = switchmeasure.held_samples(wave["time"], top, instants, where=where)
-    return {"sample_sfdr_db": switchmeasure.sfdr(held, SINE_CYCLES, where=where),
-            "stress_sine_v": stress(wave, where=where)[0]}
+    vin = wave["v(vinp)"] - wave["v(vinn)"]
+    openings = np.array([_conversion_start(k) + PERIOD + EDGE / 2 for k in range(1, SINE_SAMPLES + 1)])
+    held = switchmeasure.held_samples(wave["time"], top, openings + HELD_AFTER, where=where)
+    tracking, aperture, _ = switchmeasure.tracking_error(wave["time"], vin, openings, held, APERTURE, where=where)
+    return {"tracking_lsb": tracking / lsb, "aperture_ns": 1e9 * aperture,
+            "sample_sfdr_db": switchmeasure.sfdr(held, SINE_CYCLES, where=where),
+            "stress_sine_v": stress(wave, where=where)[0], "cb_sine_v": lowest_cb(wave)}
 
 
 def switches(header_path, netlist_path, vdd, folder, corner=""):
@@ -251,6 +282,7 @@ def switches(header_path, netlist_path, vdd, folder, corner=""):
     figures.update(steps_bench(header, netlist, vdd, folder / "steps", corner))
     figures.update(sine_bench(header, netlist, vdd, folder / "sine", corner))
     figures["stress_v"] = max(figures.pop("stress_steps_v"), figures.pop("stress_sine_v"))
+    figures["cb_low_v"] = min(figures.pop("cb_steps_v"), figures.pop("cb_sine_v"))
     return figures
 
 

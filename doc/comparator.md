@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator is a StrongARM latch whose two outputs each drive an inverter, followed by an SR latch of two NOR2 gates and two output inverters. It evaluates while its CLK input is high and resets while CLK is low. The top cell will drive CLK with the inverse of the system clock, so the comparator decides in the low half of every period, as the timing of the plan asks. OUTP goes high when INP is above INN. The SAR register takes the decision at the next rising edge of the system clock, where the comparator's reset begins, and the SR latch holds it through the reset.
+The comparator is a StrongARM latch whose two outputs each drive an inverter, followed by an SR latch of two NOR2 gates and two output inverters. It evaluates while its CLK input is high and resets while CLK is low. The top cell will drive CLK with the inverse of the system clock, so the comparator decides in the low half of every period (55.6 ns at 9 MHz), while the drivers and the array settle in the high half. OUTP goes high when INP is above INN. The SAR register takes the decision at the next rising edge of the system clock, where the comparator's reset begins, and the SR latch holds it through the reset.
 
 ## Ports
 
@@ -136,11 +136,24 @@ The three benches are signoff command benches (`python3 -m brusar.benches NAME`)
 
 - comparator_noise: the static case (the tail and the pair at their integration-phase bias, drains held at VDD) gives the input-referred density in .noise, averaged from 1/(20 T_int) to 1/(2 T_int). A trrandom source (type 2) of that density, with 20 steps per integration time, is put in series with INP. The trip point is found with the noise off, and then 30 decisions at each of six levels around it are counted and a Gaussian is fitted by maximum likelihood. Every counted decision follows a set-up decision of one sign, so the latch's hysteresis stays out of the fit. The evaluation lasts 12 integration times (5 ns at least and never more than the 55.5 ns that the SAR gives), and OUTP is read at the end of the following 3 ns reset, so that a decision still open when CLK falls is settled by the SR latch. The converter gives every decision the full 55.5 ns instead, which the bench does not simulate because every trrandom step costs time points.
 - comparator_offset: one mismatch sample per run. The trip point is found by bisection with the noise off, once after a low and once after a high decision, and offset_mv is the absolute value of their middle.
-- comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node (256 units of 2 x 2 um MIM at about 9.2 fF).
+- comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node. The search was scored on 2.4 pF, and the drawn array has 4.0 pF a side, so the kickback on the converter's top plates is smaller than the bench's figure.
 
 The timing figures are compared at tt on the schematic with a second simulation in which ideal sources drive the inputs (tests/test_comparator_benches.py). There ngspice's own measure gives the decision time, and the differential charge that the sources deliver over one decision and reset, divided by 2.4 pF, gives the kickback. On the searched schematic, which has no wiring, the bench gives 1.889 ns against 1.847 ns and 0.192 against 0.199 LSB (`python3 -m pytest -s tests/test_comparator_benches.py -k driven`), and the test allows 15 % and 20 %.
 
 The noise bench agrees with two independent estimates at tt on the schematic (tests/test_comparator_benches.py): the .noise density times the integration's noise bandwidth, and the hand equation 4 k T gamma / ((gm/ID) C_int dV) with gm/ID from the static case's operating point and C_int and dV from a transient. The test holds the ratio between 0.71 and 1.41. The search's predicted noise for the present sizing at tt is held in the same file against the bench's own prediction on the schematic with the wiring allowance, within 2 %, and against the bench's count on the schematic without it, within a factor of 2 either way. The search's energy per decision is held within 2 % against ngspice's own integral of the supply current over one cycle (tests/test_search_comparator.py). tests/test_noise_static.py drives the static case with the trrandom source and compares the transient variance of a filtered output with the variance that .noise integrates, within 10 %.
+
+## Timing in sign-off
+
+The comparator has the 55.6 ns of CLK low in each step to decide, and the SAR register takes the decision at the next rising edge. The step budget gives a decision at 0.5 LSB 10 ns of that phase, twice the design target of 5 ns. The remaining 45.6 ns are the margin. They serve inputs smaller than 0.5 LSB, whose regeneration takes one latch time constant longer (178 ps at ss by the hand sizing) for each factor of e by which they are smaller, and the register's set-up, a fraction of a nanosecond. The row decision_time in signoff/sar8.toml holds decision_ns at 10 ns at tt, ss and ff.
+
+The row kickback holds kickback_lsb at 0.5 LSB. The top plates float while the comparator decides, so a differential kick that stayed on them would add to the input of the next decision. Half an LSB is the DNL limit, and a kick under it can move a later decision's threshold by no more than the DNL row allows.
+
+| Figure | tt | ss | ff | ss, -40 C, 1.14 V | ff, 110 C, 1.14 V | Row |
+|---|---|---|---|---|---|---|
+| decision_ns at 0.5 LSB | 3.18 | 4.20 | 2.30 | 10.73 | 2.55 | 10 |
+| kickback_lsb on 2.4 pF | 0.208 | 0.222 | 0.204 | 0.179 | 0.244 | 0.5 |
+
+The three corners are from `signoff sim signoff/sar8.toml comparator_timing`, and the two crossings from `signoff sim signoff/sar8.toml comparator_timing --corner ss --at temp=-40` and `signoff sim signoff/sar8.toml comparator_timing --corner ff --at temp=110 --at vdd=1.14`, all on the extracted comparator. The slow, cold crossing misses the 10 ns of the step budget by 0.73 ns, while it is still decided with 44.9 ns of the low phase to spare. It is not a row, because sign-off's pending list can't hold a row that the specification does not have. It stays on the project's pending list under brusar:crossings with its figure.
 
 ## Offset against the top plate's parasitic budget
 
@@ -156,6 +169,6 @@ The first version drove an SR latch of two NAND2 gates from op and on directly. 
 
 ## Planted faults
 
-The patch tests/faults/comparator_pair_minimum.patch sets the input pair to one finger of W 0.42 um and L 0.15 um. It is applied by hand in a copy of the tree (`patch -p1`, then `brusar netlist comparator` and `brusar layout comparator`); no fault entry plants it. On the searched comparator's schematic at ss the noise bench gives 0.059 LSB (standard error 0.0077; the .noise prediction is 0.083, and the integration takes 9.6 ns), well under the 0.3 LSB row, as the design review's estimate for an all-minimum comparator expected (the bench's own code on the patched schematic, `brusar.benches.comparator.noise` called from a scratch script in that copy). On the patched layout, extracted by `signoff sim signoff/sar8.toml comparator_noise --corner ss` in that copy, the bench stops with an error because the trip point lies outside its search range of 32 mV, so it gives no figure. The noise row therefore does not catch the fault, and it stays on the pending list with these figures.
+The patch tests/faults/comparator_pair_minimum.patch sets the input pair to one finger of W 0.42 um and L 0.15 um. For the study below it was applied with `patch -p1` in a copy of the tree, and `brusar netlist comparator` and `brusar layout comparator` were then run in that copy; no fault entry plants it. On the searched comparator's schematic at ss the noise bench gives 0.059 LSB (standard error 0.0077; the .noise prediction is 0.083, and the integration takes 9.6 ns), well under the 0.3 LSB row, as the design review's estimate for an all-minimum comparator expected (the bench's own code on the patched schematic, `brusar.benches.comparator.noise` called from a scratch script in that copy). On the patched layout, extracted by `signoff sim signoff/sar8.toml comparator_noise --corner ss` in that copy, the bench stops with an error because the trip point lies outside its search range of 32 mV, so it gives no figure. The noise row therefore does not catch the fault, and it stays on the pending list with these figures.
 
 The patch tests/faults/optimiser_best_corner.patch makes the corner aggregate of brusar/corners.py take the best corner of every figure instead of the worst. Its fault entry in signoff/sar8.toml builds a 20-trial search with seed 11 on the patched copy (`python3 -m brusar.cli size comparator --trials 20 --seed 11`) and runs `python3 -m brusar.cli verify comparator --record` on the record that it writes, which must fail with the words "sizing rejected". In `signoff run signoff/sar8.toml` the patched search chose candidate 18 of 20, whose record gives a worst decision time of 3.04 ns at ff; the check found 5.51 ns at ss, past the 5 ns target, and rejected the record on all seven figures, each recorded at its best corner and found worse at another (build/signoff/sar8/faults/optimiser_best_corner/command.log).

@@ -45,7 +45,7 @@ Each inverter has its NMOS source on VREFN and its PMOS source and n-well on VRE
 
 - Switch. The on-resistance with the gate 0.9 VDD over the source runs from 2800 ohm um at an input of 0 V to 5613 ohm um at 1.14 V, where the body effect is largest. Tracking a full-scale differential step to 0.25 LSB takes ln(1024) = 6.93 time constants. With the whole array as load (256 units of 15.68 fF and the 150 fF fixed top-plate parasitic, 4.164 pF) and a budget of 27.8 ns, a quarter of step 0, the switch needs 5.83 um. It is drawn as 2 fingers of 2.95 um (951 ohm at worst).
 - Bootstrap capacitor. The gate and ct nodes hold 33.2 fF, with 12.1 and 9.2 fF allowed for the layout (the extracted coupling of the first drawn switch). Keeping 0.9 of VDD across the switch's gate needs 299 fF, drawn as 4 MIM units of 6 x 6 um (303 fF, 0.901 of VDD).
-- Charge movers. The gate rises through the boost PMOS with a time constant of 741 ps and cb follows VIN through the input device with 168 ps, both far inside the tracking budget. The boost PMOS is kept at 0.5 um on purpose: with 2 um the gate rose so fast on a full-scale step that the switch's gate-drain voltage reached 2.02 V at ff on the schematic (with the drivers and capacitor of an earlier sizing), because the 4 pF output lags the input. With 0.5 um and the committed sizes the schematic gives 1.81 V there.
+- Charge movers. The gate rises through the boost PMOS with a time constant of 741 ps and cb follows VIN through the input device with 168 ps, both far inside the tracking budget. The boost PMOS is kept at 0.5 um on purpose. A wider one raises the gate faster on a full-scale step, while the 4 pF output lags the input, so the switch's gate-drain voltage grows; an earlier sizing with 2 um passed the 1.98 V bound at ff on the schematic. With 0.5 um and the committed sizes the schematic gives 1.81 V there (`signoff sim signoff/sar8.toml switches --corner ff --schematic`).
 - Bottom device and discharge path. The bottom device (4 um) is much stronger than the discharge path (0.42 um), so that in hold cb reaches VSS before the gate comes down. In the other order cb was pulled below VSS and the cascode's drain saw the whole boosted gate.
 - Drivers. A group's load is its units in series with the rest of the array, where the groups of its own bit move with it and, in a SAR step, the bit above moves the other way at the same moment: units x C_u x (256 - units of its bit + units of the bit above) / 256. The extracted cdac adds each bit line's capacitance to fixed nets and twice its coupling to the other bit lines. The first half of the swing is taken at the saturation current and the rest as a first-order settling through the on-resistance, to 0.25 LSB.
 
@@ -71,10 +71,10 @@ Both cells are drawn by klayout.db scripts (brusar/layout/bootswitch.py and brus
 The switches bench (`python3 -m brusar.benches switches`, a command bench on the extracted bootswitch, drivers and cdac cells) runs three decks at each corner, each with its own folder:
 
 - switches_ron.sp: one switch closes after SAMPLE has been low for 100 ns, and its input ramps from 0 to VDD over 400 ns while the output follows 10 mV below it. ron_ohm is the largest 10 mV / I over the ramp.
-- switches_conversion.sp with steps: both switches, the cdac cell and the drivers over three conversions at 9 MHz, SAMPLE high in step 0. The first conversion holds a full-scale input of one sign and is discarded. The input steps to full scale of the other sign as the second conversion's step 0 begins, with a 0.2 ns edge. tracking_lsb is the differential error between the top plates and the input 0.1 ns before the switches open. pedestal_lsb is the mean of the top plates' difference from 5 to 10 ns after they open, less its value 0.1 ns before. droop_lsb is its change from 10 ns after opening to the end of the conversion. In the third conversion the drivers take the SAR register's trial codes of a conversion that ends in 1010 1010, so every bit line moves and bits 6 and 4 move both ways. settle_ns is the longest time, over every bit line and step, from the driver's input edge to the last time its bottom plate is outside 0.25 LSB of its value at the end of the step. vrefp_charge_pc is the charge that VREFP delivers over that conversion.
-- switches_conversion.sp with a sine: a full-scale differential sine of 15 cycles in 32 conversions (468.75 kHz) after one discarded conversion. sample_sfdr_db is the spurious-free range of the 32 held samples, read 20 ns after each opening.
+- switches_conversion.sp with steps: both switches, the cdac cell and the drivers over three conversions at 9 MHz, SAMPLE high in step 0. The first conversion holds a full-scale input of one sign and is discarded. The input steps to full scale of the other sign as the second conversion's step 0 begins, with a 0.2 ns edge. pedestal_lsb is the mean of the top plates' difference from 5 to 10 ns after the switches open, less its value 0.1 ns before. droop_lsb is its change from 10 ns after opening to the end of the conversion. In the third conversion the drivers take the SAR register's trial codes of a conversion that ends in 0101 0101. Every bit line then moves, bit 7 falls as bit 6 rises in step 2 (the case that the drivers are sized for), and bits 5, 3 and 1 move both ways. At the end of every step each bottom plate must lie within 0.25 LSB of the rail that its code bit and side give it (VREFN for a P-side plate whose bit is 1, VREFP for an N-side one), and it must move exactly when its bit changes, or the run fails. settle_ns is the longest time, over every bit line and step, from the driver's input edge to the last time its bottom plate is outside 0.25 LSB of that rail. vrefp_charge_pc is the charge that VREFP delivers over that conversion.
+- switches_conversion.sp with a sine: a full-scale differential sine of 15 cycles in 32 conversions (468.75 kHz, near the 500 kHz Nyquist frequency) after one discarded conversion. The held samples are read 20 ns after each opening. sample_sfdr_db is their spurious-free range. tracking_lsb is the worst difference between a held sample and the input at its opening instant (the middle of SAMPLE's falling edge), after one delay common to all 32 openings is taken out, and aperture_ns is that delay. The delay is chosen for the least sum of squares within -10 to 15 ns. A fixed delay shifts every sample alike and costs the converter nothing, while the switch's signal-dependent lag and the pedestal stay in the figure. Without it the samples of the sine would miss the input at its opening instant by up to 0.94 LSB at ss, because the top plates lag the input by the switch's time constant (3.8 ns at ss) less the time that the gate takes to fall.
 
-stress_v is the largest |Vgs|, |Vgd| or |Vds| of any MOSFET of either switch over the steps and the sine, from every net of the bootswitch schematic read in the waveforms.
+stress_v is the largest |Vgs|, |Vgd| or |Vds| of any MOSFET of either switch over the steps and the sine, from every net of the bootswitch schematic read in the waveforms. cb_low_v is the lowest voltage of either switch's cb over the same runs, and settle_bit the bit whose plate set settle_ns.
 
 ### Figures after extraction
 
@@ -83,15 +83,17 @@ From `signoff sim signoff/sar8.toml switches --corner C`, on the netlists that s
 | Figure | tt | ss | ff | Bound |
 |---|---|---|---|---|
 | ron_ohm | 559 | 907 | 333 | |
-| tracking_lsb | 9.6e-7 | 2.8e-6 | 5.4e-7 | 0.25 |
-| stress_v | 1.555 | 1.438 | 1.593 | 1.98 |
+| tracking_lsb | 0.040 | 0.044 | 0.048 | 0.25 |
+| aperture_ns | -1.22 | -2.62 | -0.47 | |
+| stress_v | 1.555 | 1.577 | 1.593 | 1.98 |
 | sample_sfdr_db | 88.2 | 78.4 | 100.5 | 55 |
 | pedestal_lsb | -0.037 | -0.029 | -0.047 | |
 | droop_lsb | -6.0e-5 | -1.8e-4 | -5.3e-5 | |
-| settle_ns | 1.54 | 2.01 | 1.19 | 5 |
-| vrefp_charge_pc | 5.00 | 5.51 | 4.61 | |
+| settle_ns | 1.60 | 2.21 | 1.29 | 5 |
+| vrefp_charge_pc | 7.10 | 7.81 | 6.52 | |
+| cb_low_v | -0.167 | -0.147 | -0.186 | |
 
-Step 0 is about 30 of the switch's time constants at ss, so the tracking error after a full-scale step is far under its bound. The hand sizing expects 951 ohm at ss with the gate 0.9 VDD over the input; the bench finds 907 ohm on the extracted circuit, whose boost it does not print.
+The tracking figure is mostly the pedestal, which no delay takes out: tracking_lsb less the pedestal's magnitude is under 0.02 LSB at every corner of the spec file. The hand sizing expects 951 ohm at ss with the gate 0.9 VDD over the input; the bench finds 907 ohm on the extracted circuit, whose boost it does not print. With the final code 1010 1010 of an earlier bench, which never moved bit 7, the same runs gave settle_ns of 1.54, 2.01 and 1.19 ns and vrefp_charge_pc of 5.00, 5.51 and 4.61 pC.
 
 ### Crossings
 
@@ -100,15 +102,17 @@ Run once outside CI, with `signoff sim signoff/sar8.toml switches --corner ff --
 | Figure | ff, 110 C, 1.14 V | ss, -40 C, 1.14 V |
 |---|---|---|
 | ron_ohm | 605 | 1209 |
-| tracking_lsb | 3.1e-5 | 2.2e-5 |
-| stress_v | 1.449 | 1.509 |
+| tracking_lsb | 0.047 | 0.108 |
+| aperture_ns | -1.26 | -1.89 |
+| stress_v | 1.582 | 1.509 |
 | sample_sfdr_db | 91.4 | 63.2 |
 | pedestal_lsb | -0.045 | -0.030 |
 | droop_lsb | -3.2e-4 | -4.7e-5 |
-| settle_ns | 1.24 | 4.50 |
-| vrefp_charge_pc | 8.82 | 5.36 |
+| settle_ns | 1.35 | 4.59 |
+| vrefp_charge_pc | 10.55 | 7.64 |
+| cb_low_v | -0.130 | -0.208 |
 
-The slow, cold crossing broke the drivers with the 3 ns sizing (8.8 ns), which is why they are sized for 1.5 ns. At the fast, hot crossing the droop is largest, 3.2e-4 LSB over a conversion, and the drivers' charge from VREFP nearly doubles.
+The slow, cold crossing broke the drivers with the 3 ns sizing (8.8 ns), which is why they are sized for 1.5 ns; it now settles in 4.59 ns, inside the 5 ns row by 0.4 ns. It also has the largest tracking error, 0.108 LSB, where the on-resistance is highest and varies most with the input. At the fast, hot crossing the droop is largest, 3.2e-4 LSB over a conversion, and the drivers' charge from VREFP is largest.
 
 ### Second checks
 
@@ -116,13 +120,13 @@ Each kind of figure that the bench prints is compared once with a hand calculati
 
 - On-resistance against the tables: at tt the bench gives 362 ohm at an input of 1.2 V with the gate 1.157 V above it in its own waveform, and the nfet_01v8 table at that bias gives 393 ohm for the switch's width (the test allows 0.8 to 1.25).
 - Settling against the hand equation: one driver of 1.4 um on a lumped 519 fF at ss settles within 0.25 LSB in 7.91 ns, and the equation gives 6.05 ns (the test allows 0.75 to 1.5).
-- Stress against the node voltages read from the waveform at the worst instant, within 1 uV.
-- VREFP's charge against the charge equation of brusar/equations.py for the same trial codes: 3.662 against 3.430 pC at tt (the test allows 15 %; the rest is the drivers' own through-current and junctions).
+- Stress against the node voltages read from the waveform at the worst instant, within 1 uV (1.795 V at tt, the gate-drain voltage of xsp's switch).
+- VREFP's charge against the charge equation of brusar/equations.py for the same trial codes: 5.376 against 5.054 pC at tt (`python3 -m pytest -s tests/test_switches_bench.py -k charge`; the test allows 15 %, and the rest is the drivers' own through-current and junctions).
 
 The measurements themselves (brusar/switchmeasure.py) have their own tests in tests/test_switchmeasure.py.
 
 ## Known weaknesses
 
-- At the start of track, before the input device turns on, cb floats and follows ct down as the boost PMOS shares ct's charge with the gate. On the schematic cb dips to -0.29 V at tt and -0.32 V at ff for some 0.3 ns, which forward-biases the junctions on cb for that time. The boost still reaches 0.9 of VDD. A device that holds cb at VSS until the gate has risen would remove the dip; it is not drawn.
-- On the schematic, where the boost is faster than after extraction, the full-scale step gives a stress of 1.80 V at tt and 1.81 V at ff, against 1.56 and 1.59 V after extraction. The row is judged after extraction, but the margin depends on how fast the gate rises.
-- The tracking figure is met by a wide margin, so it does not bound the switch. The switch is sized by the tracking budget of the spec file, and its distortion (sample_sfdr_db) is 23 dB or more inside its bound at every corner of the spec file and 8 dB inside at the slow, cold crossing.
+- At the start of track, before the input device turns on, cb floats and follows ct down as the boost PMOS shares ct's charge with the gate. On the schematic cb dips to -0.286 V at tt and -0.316 V at ff (cb_low_v of `signoff sim signoff/sar8.toml switches --corner tt --schematic` and `--corner ff --schematic`), and after extraction to -0.15 to -0.19 V, which forward-biases the junctions on cb for a moment. The boost still reaches 0.9 of VDD. A device that holds cb at VSS until the gate has risen would remove the dip; it is not drawn.
+- On the schematic, where the boost is faster than after extraction, the bench gives a stress of 1.795 V at tt and 1.810 V at ff (the same two runs), against 1.555 and 1.593 V after extraction. The row is judged after extraction, but the margin depends on how fast the gate rises.
+- The switch is sized by the tracking budget of the spec file for a full-scale step, which the sine does not load as hard, so the tracking row holds with a margin of five at every corner. Its distortion (sample_sfdr_db) is 23 dB or more inside its bound at every corner of the spec file and 8 dB inside at the slow, cold crossing.

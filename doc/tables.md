@@ -143,7 +143,7 @@ On 8 cores the full `brusar tables` (nine sweeps and nine mismatch runs, 542,760
 
 `brusar tables --devices nfet_01v8,pfet_01v8 --jobs 3` (six sweeps and six mismatch runs, 1,042,440 points) took 421.9 s of wall time and 919.3 s of ngspice core time, 17.6 core-minutes under `time` (11.8 minutes of user and 5.8 of system time). The first grid of these two devices, with 28 lengths (858,480 points), took 333.7 s and 728.6 s.
 
-`brusar tables benchmark --devices nfet_01v8_lvt --corners tt` ran the table of nfet_01v8_lvt at tt as the command does, in 83.7 s for 81760 points (1.02 ms a point), and 20 points of the same grid (seed 7) each as its own ngspice process with the same analyses, at 0.26 s a point. Extrapolated to the whole grid, the table is 254 times faster. Each process includes only the corner's section of the library, and a whole one-point run takes 0.26 s. A load through `.lib` took about 3.5 s in a first trial here, near the plan's 3.6 s.
+`brusar tables benchmark --devices nfet_01v8_lvt --corners tt` ran the table of nfet_01v8_lvt at tt as the command does, in 83.7 s for 81760 points (1.02 ms a point), and 20 points of the same grid (seed 7) each as its own ngspice process with the same analyses, at 0.26 s a point. Extrapolated to the whole grid, the table is 254 times faster. Each process includes only the corner's section of the library, and a whole one-point run takes 0.26 s. A load through `.lib` took about 3.5 s in a first trial here.
 
 ## CI
 
