@@ -90,10 +90,11 @@ From `signoff sim signoff/sar8.toml switches --corner C`, on the netlists that s
 | pedestal_lsb | -0.037 | -0.029 | -0.047 | |
 | droop_lsb | -6.0e-5 | -1.8e-4 | -5.3e-5 | |
 | settle_ns | 1.60 | 2.21 | 1.29 | 5 |
+| settle_bit | 0 | 0 | 0 | |
 | vrefp_charge_pc | 7.10 | 7.81 | 6.52 | |
 | cb_low_v | -0.167 | -0.147 | -0.186 | |
 
-The tracking figure is mostly the pedestal, which no delay takes out: tracking_lsb less the pedestal's magnitude is under 0.02 LSB at every corner of the spec file. The hand sizing expects 951 ohm at ss with the gate 0.9 VDD over the input; the bench finds 907 ohm on the extracted circuit, whose boost it does not print. With the final code 1010 1010 of an earlier bench, which never moved bit 7, the same runs gave settle_ns of 1.54, 2.01 and 1.19 ns and vrefp_charge_pc of 5.00, 5.51 and 4.61 pC.
+The tracking figure is mostly the pedestal, which no delay takes out: tracking_lsb less the pedestal's magnitude is under 0.02 LSB at every corner of the spec file. The hand sizing expects 951 ohm at ss with the gate 0.9 VDD over the input; the bench finds 907 ohm on the extracted circuit, whose boost it does not print. With the final code 1010 1010 of an earlier bench, which never moved bit 7, the same runs gave settle_ns of 1.54, 2.01 and 1.19 ns and vrefp_charge_pc of 5.00, 5.51 and 4.61 pC. The slowest plate is now bit 0's at every corner, in step 8, where bit 0 rises as bit 1 falls. That is the case its driver was sized for, and the earlier code never made it, because there bit 1 stayed set. The bit-7 plates settle faster.
 
 ### Crossings
 
