@@ -8,7 +8,7 @@ VERIFIED = comparator cdac  # the cells that brusar verify has benches for
 # rebuilds it
 REDUCED_TABLES = build/tables/sky130/reduced/built
 
-.PHONY: setup cells layout extract benches tables test verify signoff clean
+.PHONY: setup cells layout logic logic-views extract benches tables test verify signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -20,11 +20,19 @@ layout: setup
 	for cell in $(CELLS); do $(PYTHON) -m brusar.cli layout $$cell || exit 1; done
 	$(PYTHON) -m brusar.layout.centroid build/layout/cdac.gds
 
-extract: cells layout
-	signoff extract signoff/sar8.toml $(CELLS)
+# the SAR logic through Yosys and OpenROAD, and its netlist of kit cells and layout for the converter
+logic: setup logic-views
 
-benches: cells layout
-	for bench in comparator_noise comparator_offset comparator_timing linearity switches; do signoff sim signoff/sar8.toml $$bench || exit 1; done
+logic-views:
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/sar_logic
+	$(PYTHON) -m brusar.cli netlist sar_logic
+	$(PYTHON) -m brusar.cli layout sar_logic
+
+extract: cells layout logic
+	signoff extract signoff/sar8.toml $(CELLS) sar_logic
+
+benches: cells layout logic
+	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
 $(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
 	$(PYTHON) -m brusar.cli tables --grid reduced
@@ -38,7 +46,8 @@ test: setup tables
 verify: cells
 	for cell in $(VERIFIED); do $(PYTHON) -m brusar.cli verify $$cell || exit 1; done
 
-signoff: cells layout
+signoff: cells layout logic
+	signoff run signoff/sar_logic.toml
 	signoff run signoff/sar8.toml
 
 clean:

@@ -9,11 +9,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="brusar")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    made = commands.add_parser("netlist", help="write cells/CELL.spice from its size table")
-    made.add_argument("cell", choices=sorted(netlist.CELLS))
+    made = commands.add_parser("netlist", help="write cells/CELL.spice from its size table, or the SAR logic's "
+                                               "netlist from its routed database")
+    made.add_argument("cell", choices=sorted([*netlist.CELLS, "sar_logic"]))
+    made.add_argument("--odb", help="sar_logic: the routed database (default the flow's under build/sar_logic)")
+    made.add_argument("--out", help="sar_logic: the netlist to write (default build/sar_logic/sar_logic.spice)")
 
     drawn = commands.add_parser("layout", help="draw a cell's layout from its size table")
-    drawn.add_argument("cell", choices=["bootswitch", "cdac", "comparator", "drivers"])
+    drawn.add_argument("cell", choices=["bootswitch", "cdac", "comparator", "drivers", "sar_logic"],
+                       help="sar_logic: the flow's routed GDS with its pin shapes drawn as metal")
     drawn.add_argument("out", nargs="?", help="GDS file to write (default build/layout/CELL.gds)")
     drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
 
@@ -52,8 +56,14 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "netlist":
+        if arguments.command == "netlist" and arguments.cell == "sar_logic":
+            from brusar import logic
+            print(logic.write(arguments.odb or logic.ODB, arguments.out or logic.SPICE))
+        elif arguments.command == "netlist":
             print(netlist.write(arguments.cell))
+        elif arguments.command == "layout" and arguments.cell == "sar_logic":
+            from brusar import logic
+            print(logic.with_pin_metal(out=arguments.out or logic.LAYOUT))
         elif arguments.command == "layout":
             from brusar.layout import bootswitch, cdac, comparator, drivers
             generator = {"bootswitch": bootswitch, "cdac": cdac, "comparator": comparator,
