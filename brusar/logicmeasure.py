@@ -99,16 +99,21 @@ def latest_edge(t, clk, outputs, edges, vdd, window, where="logic"):
     w = _checked(where, t=t, clk=clk, **outputs)
     latest = None
     for near in edges:
-        start, stop = near - window / 2, near + window / 2
-        clock = _crossings(w["t"], w["clk"], vdd / 2, start, stop, rising=True)
-        if len(clock) != 1:
-            raise MeasureError(f"{where}: CLK rises {len(clock)} times between {start:.4g} and {stop:.4g} s")
-        edge = clock[0]
+        edge = _rise(w, near, window, vdd, where)
         for name in outputs:
             for crossing in _crossings(w["t"], w[name], vdd / 2, edge, edge + window):
                 if latest is None or crossing - edge > latest[0]:
                     latest = (crossing - edge, name, edge)
     return latest
+
+
+def _rise(w, near, window, vdd, where):
+    """CLK's one 50 % rising crossing within half a window of near."""
+    start, stop = near - window / 2, near + window / 2
+    rises = _crossings(w["t"], w["clk"], vdd / 2, start, stop, rising=True)
+    if len(rises) != 1:
+        raise MeasureError(f"{where}: CLK rises {len(rises)} times between {start:.4g} and {stop:.4g} s")
+    return rises[0]
 
 
 def _crossings(t, v, level, start, stop, rising=None):
@@ -137,14 +142,11 @@ def gated_while_high(t, clk, gated, edges, vdd, window, where="logic"):
     w = _checked(where, t=t, clk=clk, gated=gated)
     worst = None
     for near in edges:
-        start, stop = near - window / 2, near + window / 2
-        rises = _crossings(w["t"], w["clk"], vdd / 2, start, stop, rising=True)
-        if len(rises) != 1:
-            raise MeasureError(f"{where}: CLK rises {len(rises)} times between {start:.4g} and {stop:.4g} s")
-        falls = _crossings(w["t"], w["clk"], vdd / 2, rises[0], rises[0] + window, rising=False)
+        edge = _rise(w, near, window, vdd, where)
+        falls = _crossings(w["t"], w["clk"], vdd / 2, edge, edge + window, rising=False)
         if not falls:
-            raise MeasureError(f"{where}: CLK does not fall within {window:.4g} s of its edge at {rises[0]:.4g} s")
-        edge, fall = rises[0], falls[0]
+            raise MeasureError(f"{where}: CLK does not fall within {window:.4g} s of its edge at {edge:.4g} s")
+        fall = falls[0]
         inside = np.flatnonzero((w["t"] >= edge) & (w["t"] <= fall))
         low = inside[w["gated"][inside] <= 0.1 * vdd]
         if low.size == 0:

@@ -61,7 +61,7 @@ A second review read the design and the specification and simulated nothing. Bot
      - Rule and where it stands
    * - 1
      - At the edge from step 0 into step 1, SAMPLE falls as register bit 7 rises. If the DAC's bit 7 is SAMPLE OR register bit 7, a race can drop it for a moment and move the top plates while the sampling switch opens.
-     - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (under 0.1 mV on the routed schematic at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and Table 1's reset state needs mid-scale: by spec:table1_errors in signoff/sar8.toml and by the bench in signoff/sar_logic.toml.
+     - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (2.2 mV at most after extraction at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and the reset state needs mid-scale: by the bench in signoff/sar_logic.toml, which CI runs, and by spec:table1_errors in signoff/sar8.toml, whose entry runs at a release because it costs about 30 minutes.
    * - 2
      - Top-cell wiring can add coupling to the bit lines that the cdac cell's dnl and inl rows never see. The conversion bench measures the same wrong weights and places its inputs at the codes they predict, so sample_rate passes, and SNDR can still pass with a DNL over 0.5 LSB.
      - The conversion bench takes DNL and INL from the weights it measures in the extracted sar8 and prints a sample rate of 0 when either passes 0.5 LSB. Not built yet. The rule is in the pending row sar8:spec:sample_rate*.

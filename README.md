@@ -11,7 +11,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 | `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
 | `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
 
-Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/ and writes its netlist of kit cells and its layout for the converter, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
 `brusar tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, nfet_01v8 and pfet_01v8 at the spec file's corners into gm/ID tables under build/tables/, fits Pelgrom coefficients to the kit's mismatch models, and exports each table in the layout of the gm/ID starter kit, which pygmid reads. brusar/lookup.py answers queries on them. `brusar tables accuracy` compares the tables with fresh ngspice runs, `brusar tables benchmark` times them against one process a bias point, and `brusar tables offset` compares the Pelgrom prediction of the comparator's pair with `brusar verify comparator`. The gm/ID tables notes in doc/ give the grid and the figures. The package pygmid (from PyPI) is installed by `make setup` for the test of the export.
 
@@ -23,7 +23,7 @@ Other targets: `make cells` writes the netlists in cells/ from their size tables
 
 ## Sign-off
 
-The project needs the command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sar8.toml` runs DRC, LVS, extraction and the specification's rows at the locked corners on the extracted netlists. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is still listed in signoff/pending, which .ci/run prints at its end.
+The project needs the command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sar8.toml` runs DRC, LVS, extraction and the specification's rows at the locked corners on the extracted netlists. `signoff run signoff/sar_logic.toml` signs off the SAR logic as a digital block (bench, gate simulation, coverage, mutants, equivalence, timing at the kit's Liberty corners, layout, DRC and LVS). Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is still listed in signoff/pending, which .ci/run prints at its end.
 
 ## Layout of the repository
 
@@ -33,6 +33,10 @@ The project needs the command `signoff`, which is installed on the machine and n
 | brusar/ | the package: spec reader, ngspice runner, hand equations, templates, layout scripts, benches |
 | cells/ | size tables and the netlists written from them |
 | benches/ | ngspice decks of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| rtl/, tb/ | the SAR logic's Verilog and its Verilog bench |
+| flow/, designs/ | the SAR logic's flow configuration and SDC, and its design description for the sign-off |
+| runs/ | the SAR logic's recorded sign-off figures |
+| scripts/ | studies run outside CI |
+| signoff/ | the sign-off configurations, the locked limits, the SAR logic's own limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs we write, tests/faults the planted faults |
 | doc/ | the design review table, the CI cost table and engineering notes |

@@ -53,17 +53,17 @@ CMP_CLK is a forwarded clock, generated on its own output port from CLK, and CMP
 
 ## Sign-off of the block
 
-`signoff run signoff/sar_logic.toml` judges the block against its own limits (signoff/sar_logic.limits.toml) at the kit's Liberty corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and at ss_n40C_1v28 and ss_100C_1v40, the lowest supplies that the kit characterises. It ends SIGNOFF PASS with 27 checks passed (the bench's three runs, gate simulation, coverage, mutants, equivalence, timing, layout, DRC and LVS), and the main figures are recorded in runs/signoff.csv.
+`signoff run signoff/sar_logic.toml` judges the block against its own limits (signoff/sar_logic.limits.toml) at the kit's Liberty corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and at ss_n40C_1v28 and ss_100C_1v40, the lowest supplies that the kit characterises. It ends SIGNOFF PASS with 28 checks passed (the bench's three runs, gate simulation, coverage, mutants, equivalence, timing, layout, DRC, LVS, the planted fault and the record), and the main figures are recorded in runs/signoff.csv.
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| tt_025C_1v80 | 8.87 | 0.32 |
-| ss_100C_1v60 | 8.31 | 0.76 |
-| ff_n40C_1v95 | 9.08 | 0.17 |
-| ss_n40C_1v28 | 5.77 | 2.29 |
-| ss_100C_1v40 | 7.81 | 1.12 |
+| tt_025C_1v80 | 8.81 | 0.32 |
+| ss_100C_1v60 | 8.18 | 0.76 |
+| ff_n40C_1v95 | 9.05 | 0.17 |
+| ss_n40C_1v28 | 5.22 | 2.32 |
+| ss_100C_1v40 | 7.62 | 1.12 |
 
-These slacks are those of the flow's first clock tree; with the smaller tree the sign-off run gives a worst setup slack of 5.22 ns and a worst hold slack of 0.17 ns over the five corners (`signoff run signoff/sar_logic.toml`, figures setup_slack_ns and hold_slack_ns).
+The slacks are figures of that run in the clean-clone CI at the commit that added the block (report.json of the run). The worst setup path ends at DP[6] against the block's 10 ns share of CLK high (scripts/logic_sta.tcl at tt_025C_1v80 and, with CORNER=ss_n40C_1v28, at the slowest corner).
 
 The gate that makes CMP_CLK from CLK and the step's enable has no gating check in the block's sign-off. OpenSTA infers a clock-gating check only where the gated clock reaches a register, and CMP_CLK leaves at a port. The enable changes only while CLK is high, one register delay after CLK rises, and the gate is shut then. The converter's sign-off holds the gate's output instead: the row cmp_clk_glitch bounds any pulse on CMP_CLK while CLK is high at the transistor level (see below), and the pending list carries the missing check as a fault of the tool.
 
@@ -90,3 +90,16 @@ From `signoff sim signoff/sar8.toml sar_logic` on the extracted cells, which too
 | logic_current_ua | 12.26 | 11.60 | 12.84 | |
 
 The latest DAC edge is DP[6]'s at every corner. The step budget first estimated 4 ns for the register at ss. The extracted block takes 5.31 ns, of which about a third is the clock tree's three buffer levels, so the register's share of CLK high is 10 ns, the same as the block's SDC gives it. The drivers settle in 2.21 ns at ss (switches notes), and together they take 7.5 of the 55.6 ns. A variant with stronger cells (dfxtp_4, buf_16 and clkbuf_16, under a 4 ns budget in the SDC) reached 2.83 against 3.36 ns on the routed schematic at ss with two words, and drew 9.0 against 5.8 uA, and it still missed 4 ns at ss_n40C_1v28 in OpenSTA (6.22 ns); it is not kept.
+
+### Second calculations
+
+clk_to_dac_ns and logic_current_ua were compared once with OpenSTA on the same routed block at the kit's typical Liberty corner, tt_025C_1v80. The bench ran on the extracted cells at tt with VDD at 1.8 V and 25 C (`signoff sim signoff/sar8.toml sar_logic --corner tt --at vdd=1.8 --at temp=25`, 13 min 28 s).
+
+- The latest DAC edge: the bench gives 1.219 ns on DP[6]. OpenSTA, with the SDC's loads and its 5 % late derate and the flow's own parasitics, gives DP[6] as the latest output at 1.25 ns from CLK's edge through the clock tree, sar[6]'s flip-flop and its buffer (`openroad -no_init -exit scripts/logic_sta.tcl`).
+- The supply current: the bench gives 19.10 uA at 9 MHz over its 14 words. The block's sign-off computes 0.0345 mW at tt_025C_1v80 from the Verilog bench's activity with extracted parasitics (power_mw in runs/signoff.csv), which is 19.17 uA from 1.8 V.
+
+At 1.2 V the current falls to 12.26 uA at tt, 0.64 of its 1.8 V value, close to the 0.67 that C V f gives for the supply ratio alone.
+
+### Planted fault
+
+tests/faults/dac_bit7_gated.patch makes DAC bit 7 the OR of SAMPLE and register bit 7 (and DN[7] its complement). At the edge from step 0 to step 1, SAMPLE falls as the register's bit 7 rises, and the OR could drop for a moment while the sampling switches open. On the routed block it does not. The two flip-flops share the clock tree and switch within a gate delay of each other, and the DAC outputs moved by no more than 2.2 mV around that edge after extraction, less than without the patch. The fault is caught in reset instead, where SAMPLE and the register are both low, so the OR puts 0 on DAC bit 7 where Table 1's reset state needs mid-scale. The block's Verilog bench fails on it (the fault entry of signoff/sar_logic.toml, fails = "bench", which CI runs), and so does the row table1_errors of signoff/sar8.toml. The entry of signoff/sar8.toml rebuilds the block in a copy and runs the logic bench at the three corners, which took about 30 minutes in `signoff run signoff/sar8.toml --only faults`, so it is marked for releases only. In that run the patched, extracted block gave table1_errors of 2 at tt, ss and ff (DP[7] and DN[7] in the two steps of reset), dac_hold_glitch_v of 1.98, 2.16 and 1.70 mV, and clk_to_dac_ns of 4.85, 6.54 and 3.50 ns (now on DP[7], behind the OR). The race itself is not caught by any row, because it does not appear in this layout.
