@@ -40,7 +40,7 @@ $(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
 
 tables: setup $(REDUCED_TABLES)
 
-test: setup tables
+test: setup tables logic
 	$(PYTHON) -m pytest -n $(JOBS)
 
 verify: cells

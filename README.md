@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 | Command | What it does |
 |---|---|
 | `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
-| `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
+| `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read and the SAR logic block (`make logic`) whose routed netlist a test simulates, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
 
 Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/ and writes its netlist of kit cells and its layout for the converter, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
