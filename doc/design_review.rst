@@ -21,7 +21,7 @@ First review
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. tests/test_search_comparator.py runs a four-trial search of the comparator twice with one seed and compares the size table, the sizing record and the netlist byte for byte, and shows that a search stopped after one trial, with a candidate left running, resumes to the same files.
    * - 3
      - CI did not fit in 60 minutes.
-     - Partly. The CI cost notes hold the measured cost of every step that exists (33.9 core-minutes and 532 s on 8 cores for .ci/run with the comparator, the cdac cell, the sampling switches and the drivers, and the comparator's search fault). The layout faults are planted in the cdac cell. The converter benches are not built yet.
+     - Partly. The CI cost notes hold the measured cost of every step that exists (78.2 core-minutes and 1424 s on 8 cores for .ci/run with the comparator, the cdac cell, the sampling switches, the drivers and the SAR logic, its transistor-level bench at three corners, and the planted faults). The layout faults are planted in the cdac cell. The converter benches are not built yet.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
      - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). The CDAC notes, section Layout, give the coupling of each bit.
