@@ -39,7 +39,10 @@ class LogicError(BrusarError):
 
 
 def kit_spice():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set, so the kit's cell netlists can't be found")
+    return Path(root) / "sky130A" / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
 
 
 def kit_ports(path=None):

@@ -1,9 +1,9 @@
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from brusar import logic as logic_netlist
 from brusar import ngspice, spec
 from brusar.benches import read_columns, logic
 
@@ -45,7 +45,7 @@ def routed_tt(tmp_path_factory):
     corner = spec.read(SPEC).corner("tt")
     header = folder / "header.spice"
     header.write_text(ngspice.header(corner))
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    kit = logic_netlist.kit_spice()
     netlist = folder / "cells.spice"
     netlist.write_text(f'.include "{kit}"\n' + ROUTED.read_text()
                        + "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("drivers", "cdac")))

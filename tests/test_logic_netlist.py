@@ -104,3 +104,9 @@ def test_a_block_without_pins_or_with_another_top_fails(tmp_path):
         logic.with_pin_metal(_block(tmp_path / "other.gds", top="nokit_block"), tmp_path / "out.gds")
     with pytest.raises(LogicError, match="the routed layout does not exist; run make logic"):
         logic.with_pin_metal(tmp_path / "none.gds", tmp_path / "out.gds")
+
+
+def test_a_missing_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LogicError, match="PDK_ROOT is not set"):
+        logic.kit_ports()
