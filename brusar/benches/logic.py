@@ -1,9 +1,8 @@
 from pathlib import Path
 
-from brusar import logicmeasure
+from brusar import logicmeasure, ngspice
 from brusar.benches import BenchError, read_columns, render
-from brusar.benches.switches import bottoms
-from brusar import ngspice
+from brusar.benches.switches import _paths, bottoms
 
 PERIOD = 1 / 9e6
 EDGE = 0.2e-9              # of CLK, RST_N and the decisions
@@ -92,10 +91,7 @@ def figures(wave, edges, vdd, words=WORDS, where="logic"):
 
 
 def sar_logic(header_path, netlist_path, vdd, folder, corner=""):
-    header, netlist = Path(header_path).resolve(), Path(netlist_path).resolve()
-    for path, what in ((header, "header"), (netlist, "netlist")):
-        if not path.is_file():
-            raise BenchError(f"the {what} {path} does not exist")
+    header, netlist = _paths(header_path, netlist_path)
     folder = Path(folder)
     text, probes, edges = deck(header, netlist, vdd)
     ngspice.run(text, folder, "sar_logic", corner)

@@ -47,7 +47,7 @@ The second design review's first case is met by construction. The DAC outputs co
 - DP and DN leave the top edge at the x of the drivers' inputs, CMP, CMP_CLK, SAMPLE and COMP the top edge too, and CLK, RST_N, DOUT and EOC the bottom edge, all on met2. Signal wires stay on met1 to met4, and VDD and VSS end in three met4 stripes each, which are the block's supply pins, so met5 stays free over the block.
 - The flow repairs setup at ss_n40C_1v28 and hold at ff_n40C_1v95, and repairs port timing after the clock tree is built, with the SDC read again.
 - The clock tree uses clkbuf_2 and clkbuf_4 only. With the flow's default list it built eight clkbuf_16 for 33 registers, which took 23 % more power at tt in the block's sign-off (0.0447 against 0.0345 mW).
-- The flow took 62 s of wall time and about 1.3 core-minutes on 4 cores.
+- The flow took 62 s of wall time with NUM_CORES=4 (`time make logic NUM_CORES=4`), and about 1.3 core-minutes of user and system time in a run in a clean clone.
 
 CMP_CLK is a forwarded clock, generated on its own output port from CLK, and CMP and the DAC outputs are timed against it at the block's pins. CMP arrives at most 11 ns after CMP_CLK rises (the comparator's 10 ns decision and 1 ns of wire). DP, DN and SAMPLE have the first 10 ns of CLK high, and must not move while the comparator decides.
 
