@@ -28,7 +28,7 @@ def test_each_decision_is_the_words_bit_after_clk_falls_in_its_step():
         assert np.interp(decided + logic.PERIOD - 1e-9, t, v, right=v[-1]) == pytest.approx(1.2 * bit)
 
 
-def test_the_expected_steps_match_the_read_instants():
+def test_the_deck_has_an_edge_for_every_step_and_loads_the_block_with_the_drivers():
     text, probes, edges = logic.deck(Path("header.spice"), Path("cells.spice"), 1.2, words=WORDS)
     assert len(edges) == logic.RESET_STEPS + 9 * len(WORDS) + 1
     assert "v(sample)" in probes and "i(vdd)" in probes
