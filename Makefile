@@ -14,11 +14,13 @@ setup:
 	$(PYTHON) -m pip install --quiet -e .
 
 cells: setup
-	for cell in $(CELLS); do $(PYTHON) -m brusar.cli netlist $$cell || exit 1; done
+	for cell in $(CELLS) sar8; do $(PYTHON) -m brusar.cli netlist $$cell || exit 1; done
 
-layout: setup
+# every cell, the logic block and the top cell, which holds them all
+layout: setup logic
 	for cell in $(CELLS); do $(PYTHON) -m brusar.cli layout $$cell || exit 1; done
 	$(PYTHON) -m brusar.layout.centroid build/layout/cdac.gds
+	$(PYTHON) -m brusar.cli layout sar8 --top
 
 # the SAR logic through Yosys and OpenROAD, and its netlist of kit cells and layout for the converter
 logic: setup logic-views
@@ -28,8 +30,8 @@ logic-views:
 	$(PYTHON) -m brusar.cli netlist sar_logic
 	$(PYTHON) -m brusar.cli layout sar_logic
 
-extract: cells layout logic
-	signoff extract signoff/sar8.toml $(CELLS) sar_logic
+extract: cells layout
+	$(PYTHON) -m brusar.cli extract sar8
 
 benches: cells layout logic
 	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic; do signoff sim signoff/sar8.toml $$bench || exit 1; done

@@ -11,15 +11,22 @@ def main(argv=None):
 
     made = commands.add_parser("netlist", help="write cells/CELL.spice from its size table, or the SAR logic's "
                                                "netlist from its routed database")
-    made.add_argument("cell", choices=sorted([*netlist.CELLS, "sar_logic"]))
+    made.add_argument("cell", choices=sorted([*netlist.CELLS, "sar8", "sar_logic"]))
     made.add_argument("--odb", help="sar_logic: the routed database (default the flow's under build/sar_logic)")
     made.add_argument("--out", help="sar_logic: the netlist to write (default build/sar_logic/sar_logic.spice)")
 
     drawn = commands.add_parser("layout", help="draw a cell's layout from its size table")
-    drawn.add_argument("cell", choices=["bootswitch", "cdac", "comparator", "drivers", "sar_logic"],
-                       help="sar_logic: the flow's routed GDS with its pin shapes drawn as metal")
+    drawn.add_argument("cell", choices=["bootswitch", "cdac", "comparator", "drivers", "sar_logic", "sar8"],
+                       help="sar_logic: the flow's routed GDS with its pin shapes drawn as metal; sar8: every "
+                            "cell, the logic block through its flow, and the top cell")
     drawn.add_argument("out", nargs="?", help="GDS file to write (default build/layout/CELL.gds)")
     drawn.add_argument("--sizes", help="size table (default cells/CELL.sizes.toml)")
+    drawn.add_argument("--top", action="store_true",
+                       help="sar8: only the top cell, from the cells' layouts already in build/layout")
+
+    extracted = commands.add_parser("extract", help="the extracted netlists of a chip's cells, by signoff extract")
+    extracted.add_argument("chip", choices=["sar8"])
+    extracted.add_argument("--config", default="signoff/sar8.toml")
 
     sized = commands.add_parser("size", help="size a cell and write its size table and netlist")
     sized.add_argument("cell", choices=["cdac", "comparator", "switches"])
@@ -61,6 +68,13 @@ def main(argv=None):
             print(logic.write(arguments.odb or logic.ODB, arguments.out or logic.SPICE))
         elif arguments.command == "netlist":
             print(netlist.write(arguments.cell))
+        elif arguments.command == "layout" and arguments.cell == "sar8":
+            from brusar.layout import sar8
+            print(sar8.draw(arguments.out or "build/layout/sar8.gds", cells=not arguments.top))
+        elif arguments.command == "extract":
+            from brusar.layout import sar8
+            for path in sar8.extract(arguments.config):
+                print(path)
         elif arguments.command == "layout" and arguments.cell == "sar_logic":
             from brusar import logic
             print(logic.with_pin_metal(out=arguments.out or logic.LAYOUT))

@@ -152,6 +152,24 @@ def write(odb=ODB, out=SPICE):
     return out
 
 
+def flow(work=Path("build/sar_logic"), config=Path("flow/config.mk")):
+    """The block through OpenROAD-flow-scripts into work, as `make logic` runs it."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").is_file():
+        raise LogicError("FLOW_HOME does not name a folder of OpenROAD-flow-scripts with its Makefile")
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    command = ["make", "-f", str(Path(home) / "Makefile"), f"DESIGN_CONFIG={Path(config).resolve()}",
+               f"WORK_HOME={work}"]
+    with open(work / "flow.out", "w") as log:
+        run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        raise LogicError(f"the flow of sar_logic stopped with {run.returncode}; see {work / 'flow.out'}")
+    if not ODB.is_file() or not GDS.is_file():
+        raise LogicError(f"the flow of sar_logic ended without {ODB} and {GDS}")
+    return work
+
+
 def with_pin_metal(gds=GDS, out=LAYOUT):
     """The routed block's GDS with every pin shape drawn as metal too.
 

@@ -14,15 +14,28 @@ CELLS = {
                    "buffer_n", "buffer_p"],
 }
 
+TOP_PORTS = ["VDD", "VSS", "VREFP", "VREFN", "VINP", "VINN", "CLK", "RST_N",
+             *(f"DOUT[{bit}]" for bit in range(7, -1, -1)), "EOC", "COMP"]
 
-def render(cell, size_table):
-    """The cell's schematic netlist, from its template and size table."""
-    if cell == "cdac":
+
+def render(cell, size_table=None):
+    """The cell's schematic netlist, from its template and size table (the top cell has none)."""
+    if cell == "sar8":
+        values = top()
+    elif cell == "cdac":
         values = cdac.schematic(cdac.read_sizes(size_table), cdac.written_by(size_table))
     else:
         values = sizes.read(size_table, CELLS[cell])
         values["table"] = dict(values)
     return environment().get_template(f"{cell}.spice.j2").render(**values)
+
+
+def top():
+    """What the top cell's template takes: its ports and the nets between its cells."""
+    bottoms = [cdac.bottom_net(side, group.name).lower() for side in cdac.SIDES for group in cdac.GROUPS]
+    codes = [f"d{side}{bit}" for side in ("p", "n") for bit in range(7, -1, -1)]
+    words = [f"DOUT[{bit}]" for bit in range(7, -1, -1)]
+    return dict(ports=TOP_PORTS, bottoms=bottoms, codes=codes, words=words)
 
 
 def environment():
@@ -50,7 +63,7 @@ def with_wiring(text, allowance):
 
 def write(cell, root="."):
     root = Path(root)
-    text = render(cell, root / "cells" / f"{cell}.sizes.toml")
+    text = render(cell, None if cell == "sar8" else root / "cells" / f"{cell}.sizes.toml")
     out = root / "cells" / f"{cell}.spice"
     out.write_text(text)
     return out

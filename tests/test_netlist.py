@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from brusar import netlist, sizes
+from brusar import logic, netlist, sizes
 from brusar.errors import BrusarError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,3 +72,28 @@ def test_the_wiring_allowance_goes_inside_the_subcircuit():
 def test_the_wiring_allowance_finds_a_named_ends():
     wired = netlist.with_wiring(".subckt cell a VSS\nR1 a VSS 1k\n.ends cell\n", {"a": 1e-15})
     assert wired.splitlines()[-2:] == ["Cwire_a a VSS 1e-15", ".ends cell"]
+
+
+# TOP CELL
+
+def test_committed_top_cell_is_the_rendered_one():
+    assert (ROOT / "cells" / "sar8.spice").read_text() == netlist.render("sar8")
+
+
+def test_top_cell_has_the_converters_ports_and_instantiates_only_our_cells():
+    lines = netlist.render("sar8").splitlines()
+    subckt = next(line.split() for line in lines if line.startswith(".subckt"))
+    assert subckt[1:] == ["sar8", "VDD", "VSS", "VREFP", "VREFN", "VINP", "VINN", "CLK", "RST_N",
+                          *(f"DOUT[{bit}]" for bit in range(7, -1, -1)), "EOC", "COMP"]
+    masters = sorted(line.split()[-1] for line in lines if line.startswith("X"))
+    assert masters == ["bootswitch", "bootswitch", "cdac", "comparator", "drivers", "sar_logic"]
+    assert not any(" m=" in line for line in lines)
+    # each instance has as many nets as its cell has ports
+    ports = {"sar_logic": len(logic.PORTS)}
+    for cell in ("comparator", "cdac", "bootswitch", "drivers"):
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        ports[cell] = len(next(line.split() for line in text.splitlines() if line.startswith(".subckt"))) - 2
+    for line in lines:
+        if line.startswith("X"):
+            words = line.split()
+            assert len(words) - 2 == ports[words[-1]], line
