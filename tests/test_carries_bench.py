@@ -1,0 +1,206 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brusar import carries as carrymeasure
+from brusar import linearity, logicmeasure
+from brusar.benches import BenchError, logic
+from brusar.benches import __main__ as registry
+from brusar.benches import carries
+from brusar.measure import MeasureError
+
+VDD = 1.2
+LSB = carrymeasure.lsb(VDD)
+WEIGHTS = 0.95 * LSB * np.array([1.01, 1.98, 4.02, 7.97, 16.05, 31.9, 64.1, 127.6])
+GAIN, PEDESTAL, OFFSET = 0.998, -0.04 * LSB, 0.07 * LSB
+FIT = [LSB * value for value in carries.FIT_INPUTS]
+
+
+# DECK
+
+def test_the_deck_has_an_edge_for_every_step_and_the_top_plates_among_its_probes():
+    text, edges = carries.deck(Path("header.spice"), Path("cells.spice"), VDD, FIT)
+    assert len(edges) == logic.RESET_STEPS + 9 * len(FIT) + 1
+    assert np.diff(edges) == pytest.approx(logic.PERIOD)
+    instance = "Xdut vdd vss vrefp vrefn vinp vinn clk rst_n dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc comp sar8"
+    assert instance in text
+    assert "reltol=1e-3" in text and "method=gear" in text
+    assert f"pulse(0 {{vdd}} {edges[0]} 2e-10 2e-10 {logic.PERIOD / 2 - 2e-10} {logic.PERIOD})" in text
+    # the sides move about VDD/2 by half the difference each
+    for source, sign in (("Vinp vinp", 1), ("Vinn vinn", -1)):
+        levels = [float(v) for v in re.search(rf"^{source} 0 pwl\((.*)\)$", text, re.M)[1].split()[1::2]]
+        assert levels[0] == pytest.approx(VDD / 2 + sign * FIT[0] / 2)
+        assert levels[-1] == pytest.approx(VDD / 2 + sign * FIT[-1] / 2)
+    probes = carries.probes()
+    assert {"v(xdut.topp)", "v(xdut.topn)", "v(eoc)", "v(dout0)", "v(xdut.dp7)", "v(xdut.dn0)"} <= set(probes)
+    saved = re.search(r"^save (.*)$", text, re.M)[1].split()
+    assert saved == probes and f"wrdata {carries.WAVE} {' '.join(probes)}" in text
+    # ten pins of 10 fF
+    assert len(re.findall(r"^C\w+ \w+ 0 1e-14$", text, re.M)) == 10
+
+
+def test_the_input_moves_only_after_the_last_decision_of_the_conversion_before():
+    values = [0.3, -0.2, 0.1]
+    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(values) + 1)
+    points = carries.difference(values, edges)
+    t, v = np.array(points).T
+    assert np.all(np.diff(t) >= 0)
+    for number in range(1, len(values)):
+        step8 = edges[logic.RESET_STEPS + 9 * (number - 1) + 8]
+        moves = t[(t > step8) & (t < step8 + logic.PERIOD)]
+        # after the reading and the decision of step 8, and before the next step 0
+        assert moves.min() >= step8 + logic.PERIOD / 2 + logic.DECIDE
+        assert moves.max() <= step8 + logic.PERIOD - 10e-9
+    # steady from each step 0 to the end of its step 8
+    steps, _ = carries.instants(edges)
+    for number, value in enumerate(values):
+        start = edges[logic.RESET_STEPS + 9 * number]
+        span = np.linspace(start, steps[number][-1], 200)
+        assert np.interp(span, t, v) == pytest.approx(value)
+
+
+def test_breakpoints_pace_every_decision_and_nothing_else():
+    edges = logic.rising_edges(logic.RESET_STEPS + 9 * 2 + 1)
+    times = np.array(carries.pace(edges))
+    assert times[0] == 0 and np.all(np.diff(times) > 0)
+    start, stop = carries.PACED
+    per_step = round((stop - start) / carries.PACE) + 1
+    assert len(times) == 1 + 2 * 8 * per_step
+    for index, edge in enumerate(edges):
+        fall = edge + logic.PERIOD / 2
+        inside = times[(times > edge) & (times < edge + logic.PERIOD)]
+        if (index - logic.RESET_STEPS) % 9 == 0 or index < logic.RESET_STEPS or index == len(edges) - 1:
+            assert inside.size == 0
+        else:
+            assert inside[0] == pytest.approx(fall + start) and inside[-1] == pytest.approx(fall + stop)
+            # clear of CLK's fall and of the input's move
+            assert start > 2 * logic.EDGE and fall + stop < edge + carries.MOVE * logic.PERIOD
+            assert np.diff(inside) == pytest.approx(carries.PACE)
+
+
+# SYNTHETIC TRANSIENTS
+
+def conversion(vin, weights):
+    sampled = GAIN * vin + PEDESTAL
+    word = int(linearity.convert(weights, [sampled - OFFSET])[0])
+    return [sampled - weights @ carrymeasure.offsets(word, step) for step in range(1, 9)], word
+
+
+def wave_file(path, inputs, weights=WEIGHTS, wrong=None, end=None):
+    """The waveform file of the made-up converter's transient, with one output off Table 1 at wrong = (step, name)."""
+    vd, words = zip(*(conversion(vin, weights) for vin in inputs))
+    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(inputs) + 1)
+    expected = logicmeasure.expected(words, logic.RESET_STEPS)
+    fractions = (0.01, 0.49, 0.51, 0.99)
+    t = np.array([edge + f * logic.PERIOD for edge in edges for f in fractions])
+    columns = {"time": t, "v(clk)": np.tile(VDD * np.array([1, 1, 0, 0]), len(edges)),
+               "v(xdut.cmp)": np.zeros_like(t)}
+    difference = np.zeros(len(edges))
+    for number, row in enumerate(vd):
+        first = logic.RESET_STEPS + 9 * number
+        difference[first + 1:first + 9] = row
+    difference = np.repeat(difference, len(fractions))
+    columns["v(xdut.topp)"], columns["v(xdut.topn)"] = VDD / 2 + difference / 2, VDD / 2 - difference / 2
+    for name, column in carries.columns().items():
+        levels = []
+        for number, outputs in enumerate(expected):
+            level = outputs[name] if (number, name) != wrong else 1 - outputs[name]
+            levels += [0, 0, level, level] if name == "CMP_CLK" else [level] * 4
+        columns[column] = VDD * np.array(levels, dtype=float)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    if end is not None:
+        rows = rows[t <= end]
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
+    return edges, list(words)
+
+
+def transient(tmp_path, name, inputs, **changes):
+    path = tmp_path / f"{name}.txt"
+    edges, words = wave_file(path, inputs, **changes)
+    return carries.load(path, edges, inputs, VDD, "tt"), words
+
+
+def runs(tmp_path, again=WEIGHTS):
+    fit_run, _ = transient(tmp_path, "fit", FIT)
+    found = carries.model(fit_run, VDD, "tt")
+    placed = carries.placements(found, VDD, "tt")
+    carries_run, _ = transient(tmp_path, "carries", [placed[0], *placed], weights=again)
+    return found, fit_run, carries_run
+
+
+def test_a_transient_is_read_into_its_steps_words_and_table_1(tmp_path):
+    found, words = transient(tmp_path, "fit", FIT)
+    assert found.words == words and found.table1_errors == 0 and found.lines == []
+    assert found.vd[3] == pytest.approx(conversion(FIT[3], WEIGHTS)[0], abs=1e-12)
+
+
+def test_the_made_up_converter_is_fitted_and_converts_at_its_carries_as_the_loop_predicts(tmp_path):
+    found, fit_run, carries_run = runs(tmp_path)
+    figures, lines = carries.judge(found, fit_run, carries_run, VDD, "tt")
+    assert figures["carry_errors"] == 0 and figures["table1_errors"] == 0
+    assert (figures["gain"], figures["pedestal_lsb"]) == pytest.approx((GAIN, PEDESTAL / LSB), abs=1e-9)
+    assert [figures[f"weight{bit}_lsb"] for bit in range(8)] == pytest.approx(WEIGHTS / LSB, abs=1e-9)
+    assert figures["attenuation"] == pytest.approx(0.95 * 254.63 / 255)
+    assert abs(figures["offset_lsb"] - OFFSET / LSB) <= figures["offset_bracket_lsb"] / 2
+    assert figures["fit_residual_lsb"] < 1e-9 and figures["weight_change_lsb"] < 1e-9
+    assert carries_run.words[1:] == [code for upper in carries.UPPERS for code in (upper - 1, upper)]
+    assert "carries run: conversion, input (LSB), predicted code, delivered code" in lines
+    assert [line.split() for line in lines if line.startswith(" 1 ")] == [["1", "-0.1500", "127", "127"],
+                                                                         ["1", "-0.2571", "127", "127"]]
+
+
+def test_a_bit_7_that_grows_after_the_fit_moves_the_carries_below_it(tmp_path):
+    # 63/64 and 31/32 lie at -W7 + W6 and -W7 + W5, so 0.4 LSB more on bit 7 puts the input
+    # 0.25 LSB under each of them 0.15 LSB over it; 127/128, 191/192 and 223/224 do not move
+    grown = WEIGHTS.copy()
+    grown[7] += 0.4 * LSB
+    found, fit_run, carries_run = runs(tmp_path, again=grown)
+    figures, _ = carries.judge(found, fit_run, carries_run, VDD, "tt")
+    assert figures["carry_errors"] == 2
+    assert figures["weight_change_lsb"] == pytest.approx(0.4)
+
+
+def test_an_output_off_table_1_is_counted(tmp_path):
+    fit_run, _ = transient(tmp_path, "fit", FIT, wrong=(logic.RESET_STEPS + 9 + 3, "DP[5]"))
+    assert fit_run.table1_errors == 1 and fit_run.lines[0].startswith(f"step {logic.RESET_STEPS + 12}: DP[5]")
+
+
+def test_a_waveform_that_ends_early_names_the_conversion_and_step(tmp_path):
+    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(FIT) + 1)
+    end = edges[logic.RESET_STEPS + 9 * 3 + 6]
+    with pytest.raises(MeasureError, match=r"fit.txt at corner tt: conversion 3, step 6, is read at .* outside"):
+        transient(tmp_path, "fit", FIT, end=end)
+
+
+def test_a_missing_column_or_a_garbled_line_fails_naming_the_file(tmp_path):
+    path = tmp_path / "fit.txt"
+    edges, _ = wave_file(path, FIT)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("v(xdut.topn)", "v(xdut.topx)"), *lines[1:]]) + "\n")
+    with pytest.raises(BenchError, match=r"fit.txt: no column v\(xdut.topn\)"):
+        carries.load(path, edges, FIT, VDD, "tt")
+    lines[7] = lines[7][:40] + "garbled" + lines[7][47:]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="fit.txt, line 8: a field is not a number"):
+        carries.load(path, edges, FIT, VDD, "tt")
+    path.unlink()
+    with pytest.raises(BenchError, match="fit.txt: waveform file not found"):
+        carries.load(path, edges, FIT, VDD, "tt")
+
+
+# REGISTRY
+
+def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(tmp_path, monkeypatch, capsys):
+    assert registry.BENCHES["carries"] is carries.carries
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert registry.main(["carries"]) == 1
+    assert "carries: the netlist" in capsys.readouterr().err

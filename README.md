@@ -11,7 +11,9 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 | `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
 | `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read and the SAR logic block (`make logic`) whose routed netlist a test simulates, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
 
-Other targets: `make cells` writes the netlists in cells/ from their size tables, `make layout` draws the layouts into build/layout/ and runs the common-centroid check of the CDAC on its GDS, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/ and writes its netlist of kit cells and its layout for the converter, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+Other targets: `make cells` writes the netlists in cells/ from their size tables and the converter's top cell from its template, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/ and writes its netlist of kit cells and its layout for the converter, `make layout` draws every cell into build/layout/, runs the common-centroid check of the CDAC on its GDS and assembles the top cell sar8 around the logic block, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+
+`brusar layout sar8` does the whole of `make layout` in one command: it draws the four cells from their size tables, runs the logic block through its flow, and places and wires them into build/layout/sar8.gds (`--top` takes the cells already in build/layout/). `brusar extract sar8` writes every cell's extracted netlist into build/extracted/ through `signoff extract`. The converter's notes in doc/ give its floorplan and figures.
 
 `brusar tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, nfet_01v8 and pfet_01v8 at the spec file's corners into gm/ID tables under build/tables/, fits Pelgrom coefficients to the kit's mismatch models, and exports each table in the layout of the gm/ID starter kit, which pygmid reads. brusar/lookup.py answers queries on them. `brusar tables accuracy` compares the tables with fresh ngspice runs, `brusar tables benchmark` times them against one process a bias point, and `brusar tables offset` compares the Pelgrom prediction of the comparator's pair with `brusar verify comparator`. The gm/ID tables notes in doc/ give the grid and the figures. The package pygmid (from PyPI) is installed by `make setup` for the test of the export.
 
