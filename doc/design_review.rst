@@ -15,13 +15,13 @@ First review
      - Covered by
    * - 1
      - The transfer equation scaled the input by the top-plate attenuation, and zero input is the 127/128 threshold.
-     - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). The conversion bench at the three corners is open until the converter is assembled.
+     - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). On the extracted converter the carries bench of signoff/sar8.toml fits the weights, the input gain, the pedestal and the comparator's offset from the settled top plates of a fit run, places inputs 0.25 LSB each side of five major carries where the loop puts them, and all ten convert to the loop's word at tt, ss and ff (rows carry_errors and carry_table1_errors; the converter's notes, section Carries at transistor level). The conversion bench, which places inputs at the code centres over the whole range and finds the sample rate, is not written yet.
    * - 2
      - trnoise does not repeat under a fixed seed.
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. tests/test_search_comparator.py runs a four-trial search of the comparator twice with one seed and compares the size table, the sizing record and the netlist byte for byte, and shows that a search stopped after one trial, with a candidate left running, resumes to the same files.
    * - 3
      - CI did not fit in 60 minutes.
-     - Partly. The CI cost notes hold the measured cost of every step that exists (78.2 core-minutes and 1424 s on 8 cores for .ci/run with the comparator, the cdac cell, the sampling switches, the drivers and the SAR logic, its transistor-level bench at three corners, and the planted faults). The layout faults are planted in the cdac cell. The converter benches are not built yet.
+     - Partly. The CI cost notes hold the measured cost of every step that exists, now with the top cell's checks and the carries bench, whose three corners run side by side for about 40 minutes and set the sign-off's wall time. The layout faults are planted in the cdac cell. The conversion and FFT benches are not built yet, and the CI cost notes give their estimate from the carries bench's time a period.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
      - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). The CDAC notes, section Layout, give the coupling of each bit.
@@ -64,4 +64,4 @@ A second review read the design and the specification and simulated nothing. Bot
      - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (2.2 mV at most after extraction at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and the reset state needs mid-scale: by the bench in signoff/sar_logic.toml, which CI runs, and by spec:table1_errors in signoff/sar8.toml, whose entry runs at a release because it costs about 30 minutes.
    * - 2
      - Top-cell wiring can add coupling to the bit lines that the cdac cell's dnl and inl rows never see. The conversion bench measures the same wrong weights and places its inputs at the codes they predict, so sample_rate passes, and SNDR can still pass with a DNL over 0.5 LSB.
-     - The conversion bench takes DNL and INL from the weights it measures in the extracted sar8 and prints a sample rate of 0 when either passes 0.5 LSB. Not built yet. The rule is in the pending row sar8:spec:sample_rate*.
+     - Partly. The carries bench measures the weights of the extracted sar8 itself, with the top cell's wiring on the top plates, from its own conversions (the converter's notes, section Carries at transistor level). Its weights are smaller than the cdac cell's by one factor for bits 7 to 1 at each corner (38 to 52 fF added to each top plate), so the top cell adds gain error and no carry error that the fit resolves. The loop of brusar/linearity.py gives a DNL of 0.023, 0.022 and 0.030 LSB and an INL of 0.020, 0.019 and 0.025 LSB at tt, ss and ff from the weights that the bench printed (five digits), computed outside the bench. The rule itself, that the conversion bench takes DNL and INL from these weights and prints a sample rate of 0 when either passes 0.5 LSB, comes with the conversion bench, and stays in the pending row sar8:spec:sample_rate*.

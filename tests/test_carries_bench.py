@@ -124,11 +124,13 @@ def transient(tmp_path, name, inputs, **changes):
 
 
 def runs(tmp_path, again=WEIGHTS):
+    """The fit run and the bench's two carries runs, which share the placed inputs in halves."""
     fit_run, _ = transient(tmp_path, "fit", FIT)
     found = carries.model(fit_run, VDD, "tt")
     placed = carries.placements(found, VDD, "tt")
-    carries_run, _ = transient(tmp_path, "carries", [placed[0], *placed], weights=again)
-    return found, fit_run, carries_run
+    carries_runs = [transient(tmp_path, f"carries{number}", [half[0], *half], weights=again)[0]
+                    for number, half in enumerate((placed[:5], placed[5:]), 1)]
+    return found, fit_run, carries_runs
 
 
 def test_a_transient_is_read_into_its_steps_words_and_table_1(tmp_path):
@@ -138,18 +140,20 @@ def test_a_transient_is_read_into_its_steps_words_and_table_1(tmp_path):
 
 
 def test_the_made_up_converter_is_fitted_and_converts_at_its_carries_as_the_loop_predicts(tmp_path):
-    found, fit_run, carries_run = runs(tmp_path)
-    figures, lines = carries.judge(found, fit_run, carries_run, VDD, "tt")
+    found, fit_run, carries_runs = runs(tmp_path)
+    figures, lines = carries.judge(found, fit_run, carries_runs, VDD, "tt")
     assert figures["carry_errors"] == 0 and figures["table1_errors"] == 0
     assert (figures["gain"], figures["pedestal_lsb"]) == pytest.approx((GAIN, PEDESTAL / LSB), abs=1e-9)
     assert [figures[f"weight{bit}_lsb"] for bit in range(8)] == pytest.approx(WEIGHTS / LSB, abs=1e-9)
     assert figures["attenuation"] == pytest.approx(0.95 * 254.63 / 255)
     assert abs(figures["offset_lsb"] - OFFSET / LSB) <= figures["offset_bracket_lsb"] / 2
     assert figures["fit_residual_lsb"] < 1e-9 and figures["weight_change_lsb"] < 1e-9
-    assert carries_run.words[1:] == [code for upper in carries.UPPERS for code in (upper - 1, upper)]
-    assert "carries run: conversion, input (LSB), predicted code, delivered code" in lines
+    assert [word for run in carries_runs for word in run.words[1:]] == [
+        code for upper in carries.UPPERS for code in (upper - 1, upper)]
+    assert "carries run 2: conversion, input (LSB), predicted code, delivered code" in lines
     assert [line.split() for line in lines if line.startswith(" 1 ")] == [["1", "-0.1500", "127", "127"],
-                                                                         ["1", "-0.2571", "127", "127"]]
+                                                                         ["1", "-0.2571", "127", "127"],
+                                                                         ["1", "+61.2599", "192", "192"]]
 
 
 def test_a_bit_7_that_grows_after_the_fit_moves_the_carries_below_it(tmp_path):
@@ -157,8 +161,8 @@ def test_a_bit_7_that_grows_after_the_fit_moves_the_carries_below_it(tmp_path):
     # 0.25 LSB under each of them 0.15 LSB over it; 127/128, 191/192 and 223/224 do not move
     grown = WEIGHTS.copy()
     grown[7] += 0.4 * LSB
-    found, fit_run, carries_run = runs(tmp_path, again=grown)
-    figures, _ = carries.judge(found, fit_run, carries_run, VDD, "tt")
+    found, fit_run, carries_runs = runs(tmp_path, again=grown)
+    figures, _ = carries.judge(found, fit_run, carries_runs, VDD, "tt")
     assert figures["carry_errors"] == 2
     assert figures["weight_change_lsb"] == pytest.approx(0.4)
 

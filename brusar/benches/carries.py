@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,7 +26,7 @@ MAX_STEP = 3e-9
 # from just after CLK's fall until long after the decision holds the steps there under 0.1 ns.
 # The window starts clear of CLK's own breakpoints, which a near one would meet in a step too small.
 PACE = 0.25e-9
-PACED = (0.5e-9, 15e-9)   # after CLK falls
+PACED = (0.5e-9, 10e-9)   # after CLK falls
 WAVE = "carries.txt"
 PINS = {*logic.DOUT, "eoc"}
 
@@ -148,17 +149,21 @@ def placements(found, vdd, corner=""):
                                    where=f"fit run at corner {corner or 'none'}")
 
 
-def judge(found, fit_run, carries_run, vdd, corner=""):
-    """The figures of both transients, and the report's lines."""
+def judge(found, fit_run, carries_runs, vdd, corner=""):
+    """The figures of the fit run and the carries runs, and the report's lines."""
     lsb = carrymeasure.lsb(vdd)
     weights = found.fit.weights
-    predicted = carrymeasure.predict(weights, found.gain, found.pedestal, found.offset, carries_run.inputs[1:])
-    errors = int(sum(code != word for code, word in zip(predicted, carries_run.words[1:])))
-    again = carrymeasure.fit_weights(carries_run.vd, carries_run.words, lsb,
-                                     f"carries run at corner {corner or 'none'}")
+    predicted = [carrymeasure.predict(weights, found.gain, found.pedestal, found.offset, run.inputs[1:])
+                 for run in carries_runs]
+    errors = int(sum(code != word for run, codes in zip(carries_runs, predicted)
+                     for code, word in zip(codes, run.words[1:])))
+    again = carrymeasure.fit_weights(np.concatenate([run.vd for run in carries_runs]),
+                                     [word for run in carries_runs for word in run.words], lsb,
+                                     f"carries runs at corner {corner or 'none'}")
     change, changed = carrymeasure.largest_change(weights, again.weights)
 
-    figures = {"carry_errors": errors, "table1_errors": fit_run.table1_errors + carries_run.table1_errors,
+    figures = {"carry_errors": errors,
+               "table1_errors": fit_run.table1_errors + sum(run.table1_errors for run in carries_runs),
                "attenuation": carrymeasure.attenuation(weights, vdd), "gain": found.gain,
                "pedestal_lsb": found.pedestal / lsb, "offset_lsb": found.offset / lsb,
                "offset_bracket_lsb": found.width / lsb, "fit_residual_lsb": found.fit.residual / lsb,
@@ -170,9 +175,12 @@ def judge(found, fit_run, carries_run, vdd, corner=""):
     # report
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     lines += [f"largest weight change on bit {changed}",
-              f"rms residual of the carries run's own fit {again.residual / lsb:.4g} LSB"]
+              f"rms residual of the carries runs' own fit {again.residual / lsb:.4g} LSB"]
     fitted = carrymeasure.predict(weights, found.gain, found.pedestal, found.offset, fit_run.inputs)
-    for title, run, expected in (("fit run", fit_run, fitted), ("carries run", carries_run, [0, *predicted])):
+    shown = [("fit run", fit_run, fitted)]
+    shown += [(f"carries run {number}", run, [0, *codes])
+              for number, (run, codes) in enumerate(zip(carries_runs, predicted), 1)]
+    for title, run, expected in shown:
         lines += ["", f"{title}: conversion, input (LSB), predicted code, delivered code"]
         for number, (vin, code, word) in enumerate(zip(run.inputs, expected, run.words)):
             shown = "discarded" if number == 0 else f"{int(code):3d}"
@@ -189,8 +197,15 @@ def carries(header_path, netlist_path, vdd, folder, corner=""):
                         corner)
     found = model(fit_run, vdd, corner)
     placed = placements(found, vdd, corner)
-    carries_run = transient(header, netlist, vdd, folder / "carries", "carries", [placed[0], *placed], corner)
-    figures, lines = judge(found, fit_run, carries_run, vdd, corner)
+
+    # The carries are shared between two transients that run side by side, one ngspice each, each
+    # from its own reset and discarded conversion, so that a corner takes less time end to end.
+    halves = [placed[:len(placed) // 2], placed[len(placed) // 2:]]
+    with ThreadPoolExecutor(len(halves)) as pool:
+        carries_runs = list(pool.map(
+            lambda number: transient(header, netlist, vdd, folder / f"carries{number + 1}", "carries",
+                                     [halves[number][0], *halves[number]], corner), range(len(halves))))
+    figures, lines = judge(found, fit_run, carries_runs, vdd, corner)
     (folder / "carries.report").write_text("\n".join(lines) + "\n")
     return figures
 

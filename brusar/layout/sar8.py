@@ -401,7 +401,7 @@ def supplies(wires, p):
     # Under the comparator's row VDD and then VSS run on met4 from the side straps; VSS crosses the VDD strap
     # on a met5 bridge.
     vdd_y, vss_y = p.array.box.top + 1000, p.array.box.top + 2400
-    for side, sign, switch in p.switches:
+    for _, sign, switch in p.switches:
         rail_x, _ = p.comparator.label("VSS")
         rail_x = sign * abs(rail_x)
         wires.box("met3", rail_x - 200, vss_y, rail_x + 200, p.comparator.box.bottom + 600)
