@@ -151,3 +151,8 @@ def test_a_block_without_stripes_of_one_supply_is_refused(tmp_path):
     logic = fake_logic(tmp_path, [(18.29, 5.2, 19.89, 51.92), (15.935, 6.295, 16.265, 44.705)])
     with pytest.raises(sar8.LayoutError, match="no met4 stripe of VDD"):
         sar8.logic_stripes(logic)
+
+
+def test_an_extraction_that_signoff_refuses_is_an_error_that_names_the_configuration(tmp_path):
+    with pytest.raises(sar8.LayoutError, match="signoff extract .*nokit.toml stopped with"):
+        sar8.extract(tmp_path / "nokit.toml")

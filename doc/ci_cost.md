@@ -4,6 +4,23 @@ CI must end within 60 minutes on a machine with 8 cores, so its cost is kept in 
 
 ## With the top cell and the carries bench
 
+The second clean-clone run (commit 7dfa784, `time .ci/run` with HOME unset, in a fresh clone on this 8-core machine) was green: SIGNOFF PASS for sar_logic, and for sar8 SIGNOFF OPEN on the pending rows sample_rate, supply_current and sndr only.
+
+| Step | Command | Wall on 8 cores |
+|---|---|---|
+| install | apt packages where missing, `make setup` | 8 s |
+| tables | `make tables` | 131 s |
+| views | `make cells layout logic` | 140 s |
+| tests | `make test` (544 tests on 8 workers) | 337 s |
+| sign-off | `signoff run signoff/sar_logic.toml`, then `signoff run signoff/sar8.toml` | 2518 s |
+| total | `.ci/run` | 3134 s (52.2 min), 308 core-minutes of user and system time (302.6 and 5.7) |
+
+In the sign-off step the spec check of signoff/sar8.toml took 2273 s and its planted faults 201 s. The spans of the run folders were 1823 to 1862 s a corner for the carries bench (694 to 714 s for the fit run, then 1099 to 1165 s for the two carries transients side by side), 1790 to 1938 s a corner for the sar_logic bench, 239 to 276 s for switches and 191 to 202 s for comparator_noise. The carries figures equal those of `signoff sim signoff/sar8.toml carries` run alone (the converter's notes).
+
+The run is green but passes the 45 minutes at which the remedy must be decided before more benches come. From those spans the carries bench took about 2.5 core-hours at three corners (one fit process of about 700 s and two carries processes of about 1130 s a corner), and the sar_logic bench about 1.6 core-hours (one process of about 1870 s a corner). The conversion and FFT benches of the next step would add, at this bench's 17 to 20 s a period under load, about 9 x 40 = 360 periods a corner for conversions at 1.0 and 1.5 MS/s with the logic at transistor level (about 2 core-hours at three corners), and 585 periods a corner for an FFT of 64 samples, which at transistor level would take about 3 hours a corner at one thread and so cannot run in sign-off that way. On a 2-core machine the present run alone would take well over two hours. The remedy therefore has to come with those benches: the conversion bench shares the carries bench's fit and its conversions at 1 MS/s, and the FFT bench holds the logic as its RTL through ngspice's d_cosim.
+
+### The first run
+
 The first clean-clone run with the top cell and the carries bench (commit 3b7fabc, `time .ci/run` with HOME unset) was green but took longer than the budget allows. The carries bench then ran its ten carry conversions in one transient a corner, after the fit run, and put a breakpoint every 0.25 ns for 14.5 ns after each fall of CLK.
 
 | Step | Command | Wall on 8 cores |
