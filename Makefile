@@ -7,8 +7,10 @@ VERIFIED = comparator cdac  # the cells that brusar verify has benches for
 # sizing and offset estimate read it at every corner of the spec file; a change of the kit table or the sweep
 # rebuilds it
 REDUCED_TABLES = build/tables/sky130/reduced/built
+# the SAR logic's RTL as a d_cosim model for the converter's benches
+COSIM = build/cosim/sar_logic.so
 
-.PHONY: setup cells layout logic logic-views extract benches tables test verify signoff clean
+.PHONY: setup cells layout logic logic-views cosim extract benches tables test verify signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -22,19 +24,30 @@ layout: setup logic
 	$(PYTHON) -m brusar.layout.centroid build/layout/cdac.gds
 	$(PYTHON) -m brusar.cli layout sar8 --top
 
-# the SAR logic through Yosys and OpenROAD, and its netlist of kit cells and layout for the converter
-logic: setup logic-views
+# the SAR logic through Yosys and OpenROAD, its netlist of kit cells and layout for the converter, and its
+# RTL through Verilator for the benches that simulate the converter's analog core
+logic: setup logic-views cosim
 
 logic-views:
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/sar_logic
 	$(PYTHON) -m brusar.cli netlist sar_logic
 	$(PYTHON) -m brusar.cli layout sar_logic
 
+cosim: $(COSIM)
+
+# vlnggen names the library after the Verilog file and leaves its obj_dir where it runs. It quits with status 0
+# even when Verilator or g++ fails, so the old library goes first and the recipe fails unless a new one appears.
+$(COSIM): rtl/sar_logic.v
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && ngspice -b -- vlnggen -j 1 $(CURDIR)/$<
+	test -f $@
+
 extract: cells layout
 	$(PYTHON) -m brusar.cli extract sar8
 
 benches: cells layout logic
-	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic; do signoff sim signoff/sar8.toml $$bench || exit 1; done
+	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic conversion fft; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
 $(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
 	$(PYTHON) -m brusar.cli tables --grid reduced

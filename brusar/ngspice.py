@@ -18,7 +18,8 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 TROUBLE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
                      r"no such command|is not a valid .* line|^undefined parameter|unable to open input file|"
                      r"could not find a valid modelname|too (few|many) parameters for subcircuit|"
-                     r"no convergence|doanalyses: iteration limit|failed!", re.I)
+                     r"no convergence|doanalyses: iteration limit|failed!|d_cosim failed to load simulation binary",
+                     re.I)
 
 
 class NgspiceError(BrusarError):

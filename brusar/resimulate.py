@@ -3,7 +3,8 @@ import os
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from brusar import equations, measure, netlist, ngspice, sizes
+from brusar import equations, netlist, ngspice, sizes
+from brusar.measure import comparator as measure
 from brusar.benches import comparator as benches
 from brusar.benches import render
 from brusar.errors import BrusarError, load_toml

@@ -64,4 +64,4 @@ A second review read the design and the specification and simulated nothing. Bot
      - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (2.2 mV at most after extraction at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and the reset state needs mid-scale: by the bench in signoff/sar_logic.toml, which CI runs, and by spec:table1_errors in signoff/sar8.toml, whose entry runs at a release because it costs about 30 minutes.
    * - 2
      - Top-cell wiring can add coupling to the bit lines that the cdac cell's dnl and inl rows never see. The conversion bench measures the same wrong weights and places its inputs at the codes they predict, so sample_rate passes, and SNDR can still pass with a DNL over 0.5 LSB.
-     - Partly. The carries bench measures the weights of the extracted sar8 itself, with the top cell's wiring on the top plates, from its own conversions (the converter's notes, section Carries at transistor level). Its weights are smaller than the cdac cell's by one factor for bits 7 to 1 at each corner (38 to 52 fF added to each top plate), so the top cell adds a gain error and no difference between the bits that the fit resolves. The loop of brusar/linearity.py gives a DNL of 0.023, 0.022 and 0.030 LSB and an INL of 0.020, 0.019 and 0.025 LSB at tt, ss and ff from the weights that the bench printed (five digits), computed outside the bench. The rule itself, that the conversion bench takes DNL and INL from these weights and prints a sample rate of 0 when either passes 0.5 LSB, comes with the conversion bench, and stays in the pending row sar8:spec:sample_rate*.
+     - Partly. The carries bench measures the weights of the extracted sar8 itself, with the top cell's wiring on the top plates, from its own conversions (the converter's notes, section Carries at transistor level). Its weights are smaller than the cdac cell's by one factor for bits 7 to 1 at each corner (38 to 52 fF added to each top plate), so the top cell adds a gain error and no difference between the bits that the fit resolves. The loop of brusar/measure/linearity.py gives a DNL of 0.023, 0.022 and 0.030 LSB and an INL of 0.020, 0.019 and 0.025 LSB at tt, ss and ff from the weights that the bench printed (five digits), computed outside the bench. The rule itself, that the conversion bench takes DNL and INL from these weights and prints a sample rate of 0 when either passes 0.5 LSB, comes with the conversion bench, and stays in the pending row sar8:spec:sample_rate*.

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from brusar import equations, measure, ngspice, sizes
+from brusar import equations, ngspice, sizes
+from brusar.measure import comparator as measure
 from brusar.benches import comparator
 
 ROOT = comparator.SIZES.parents[1]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from brusar import linearity
+from brusar.measure import linearity
 from brusar.errors import BrusarError
 
 

@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from brusar import cdac, kit, linearity, ngspice
+from brusar import cdac, kit, ngspice
+from brusar.measure import linearity
 from brusar.benches import BenchError
 from brusar.benches import linearity as bench
 from brusar.layout import cdac as cdac_layout

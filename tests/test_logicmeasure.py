@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from brusar import logicmeasure as lm
+from brusar.measure import logic as lm
 from brusar.measure import MeasureError
 
 VDD = 1.2

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import special
 
-from brusar import measure
+from brusar.measure import comparator as measure
 from brusar.measure import MeasureError
 
 VDD = 1.2

@@ -54,6 +54,15 @@ def test_a_failed_measure_fails(tmp_path):
         ngspice.run(deck, tmp_path, "measure", "tt", ["ratio"])
 
 
+def test_a_missing_cosim_library_fails(tmp_path):
+    # ngspice reports the missing library, runs on and exits with 0
+    logic = ("Abridge [b] [d_b] bridge\nAlogic [d_b] [d_c] logic\n.model bridge adc_bridge(in_low=0.6 in_high=0.6)\n"
+             '.model logic d_cosim simulation="./nothing.so"\n')
+    deck = PLAIN.format(extra="").replace("R2 b 0 2k\n", "R2 b 0 2k\n" + logic)
+    with pytest.raises(NgspiceError, match=r"cosim\.sp at corner tt, line \d+: .*d_cosim failed to load .*nothing\.so"):
+        ngspice.run(deck, tmp_path, "cosim", "tt", ["ratio"])
+
+
 def test_a_wrong_kit_fails():
     with pytest.raises(NgspiceError, match="kit 'nokit' is not one of"):
         ngspice.header(TT, kit="nokit")

@@ -235,7 +235,7 @@ def test_the_switchs_on_resistance_agrees_with_the_tables(schematic_tt):
 
 @pytest.mark.ngspice
 def test_a_driver_settles_as_the_hand_equation_says(tmp_path):
-    from brusar import switchmeasure
+    from brusar.measure import switches as switchmeasure
     corner = spec.read(SPEC).corner("ss")
     header = tmp_path / "header.spice"
     header.write_text(ngspice.header(corner))

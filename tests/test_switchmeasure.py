@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from brusar import switchmeasure as sm
+from brusar.measure import switches as sm
 from brusar.measure import MeasureError
 
 LSB = 2 * 1.2 / 256

@@ -1,10 +1,10 @@
 import os
 import sys
 
-from brusar.benches import carries, comparator, linearity, logic, switches
+from brusar.benches import comparator, conversion, fft, linearity, logic, switches
 from brusar.errors import BrusarError
 
-BENCHES = dict(comparator.BENCHES) | carries.BENCHES | linearity.BENCHES | logic.BENCHES | switches.BENCHES
+BENCHES = dict(comparator.BENCHES) | conversion.BENCHES | fft.BENCHES | linearity.BENCHES | logic.BENCHES | switches.BENCHES
 
 
 def main(argv=None):

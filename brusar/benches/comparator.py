@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from brusar import equations, measure, ngspice, sizes
+from brusar import equations, ngspice, sizes
+from brusar.measure import comparator as measure
 from brusar.benches import BenchError, read_columns, render
 
 SIZES = Path(__file__).resolve().parents[2] / "cells" / "comparator.sizes.toml"

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from brusar import cdac, equations, kit, linearity, ngspice
+from brusar import cdac, equations, kit, ngspice
+from brusar.measure import linearity
 from brusar.benches import BenchError, render
 from brusar.sizing import cdac as sizing
 

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from brusar import logicmeasure, ngspice
+from brusar import ngspice
+from brusar.measure import logic as logicmeasure
 from brusar.benches import BenchError, read_columns, render
 from brusar.benches.switches import _paths, bottoms
 
@@ -11,8 +12,10 @@ DECIDE = 5e-9              # a decision appears this long after CLK falls, as th
 READ = 0.45                # outputs are read this far into a step, at the end of CLK high
 CLOCK_READ = 0.95          # and the comparator's clock near the end of CLK low
 HOLD_WINDOW = (-5e-9, 20e-9)   # around the edge from step 0 to step 1
-# major carries on both sides, and words that move every bit
-WORDS = (0, 255, 127, 128, 0x55, 0xAA, 31, 32, 63, 64, 191, 192, 223, 224)
+# Words that move every bit both ways, and the major carry. The conversion bench converts the other
+# major carries on both sides with this block at transistor level in the converter, with Table 1 at
+# every step, so they are not repeated here.
+WORDS = (0, 255, 127, 128, 0x55, 0xAA)
 # The comparator's CLK input: the tail and the four reset devices hold about 2.9 um2 of gate
 # at 8.4 fF/um2, 24 fF, and its wire; the converter's pins get a short wire each.
 CLOCK_LOAD = 30e-15

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from brusar import cdac, equations, ngspice, switchmeasure
+from brusar import cdac, equations, ngspice
+from brusar.measure import switches as switchmeasure
 from brusar.benches import BenchError, read_columns, render
 
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / "bootswitch.spice"

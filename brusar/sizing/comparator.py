@@ -9,7 +9,8 @@ import numpy as np
 import optuna
 from optuna.trial import TrialState
 
-from brusar import corners, equations, lookup, measure, netlist, ngspice, sizes, tables
+from brusar import corners, equations, lookup, netlist, ngspice, sizes, tables
+from brusar.measure import comparator as measure
 from brusar.benches import comparator as benches
 from brusar.benches import render
 from brusar.errors import BrusarError, load_toml
@@ -526,7 +527,7 @@ def pelgrom_coefficients(spec, tables_out=TABLES, grid=GRID):
 
 STORAGE = "sqlite:///build/sizing/comparator.db"
 SOURCES = ("brusar/sizing/comparator.py", "brusar/corners.py", "brusar/benches/comparator.py", "brusar/netlist.py",
-           "brusar/sizes.py", "brusar/measure.py", "brusar/equations.py",
+           "brusar/sizes.py", "brusar/measure/__init__.py", "brusar/measure/comparator.py", "brusar/equations.py",
            "brusar/templates/comparator.spice.j2", "benches/comparator_integration.sp",
            "benches/comparator_static.sp", "benches/comparator_input.sp")
 

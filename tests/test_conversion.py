@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from brusar import carries, linearity
+from brusar.measure import conversion as carries
+from brusar.measure import linearity
 from brusar.measure import MeasureError
 
 VDD = 1.2
@@ -233,3 +234,54 @@ def test_an_undecided_bit_or_a_missing_eoc_is_a_conversion_that_did_not_finish()
         carries.words(t, dout, np.array([VDD, 0.0]), [0.0, 1e-6], VDD)
     with pytest.raises(MeasureError, match="conversion 0, the step 0 after it, is read at 2e-06 s, outside"):
         carries.words(t, dout, eoc, [2e-6], VDD)
+
+
+# CODE CENTRES
+
+def test_a_code_centre_lies_halfway_between_its_two_transitions():
+    edges = linearity.transitions(WEIGHTS)
+    for code in (1, 127, 128, 254):
+        vin = carries.centres(WEIGHTS, GAIN, PEDESTAL, OFFSET, [code], 1.2)[0]
+        level = GAIN * vin + PEDESTAL - OFFSET
+        assert level == pytest.approx((edges[code - 1] + edges[code]) / 2)
+        assert int(carries.predict(WEIGHTS, GAIN, PEDESTAL, OFFSET, [vin])[0]) == code
+
+
+@pytest.mark.parametrize("code", [0, 255, 256, -1])
+def test_a_code_with_a_transition_on_one_side_only_has_no_centre(code):
+    with pytest.raises(MeasureError, match=f"centres at tt: code {code} has no transition"):
+        carries.centres(WEIGHTS, GAIN, PEDESTAL, OFFSET, [code], 1.2, where="centres at tt")
+
+
+def test_a_centre_outside_the_full_scale_is_refused():
+    vin = carries.centres(WEIGHTS, GAIN, PEDESTAL, OFFSET, [254], 1.2)[0]
+    assert carries.centres(WEIGHTS, GAIN, PEDESTAL, OFFSET, [254], vin * 1.0001) == [vin]
+    with pytest.raises(MeasureError, match="lies outside the full scale"):
+        carries.centres(WEIGHTS, GAIN, PEDESTAL, OFFSET, [254], vin * 0.9999)
+
+
+# SAMPLE RATE
+
+def test_the_rate_is_the_highest_whose_codes_and_those_below_it_are_all_right():
+    assert carries.sample_rate({1.0: 0, 1.5: 0}, 0.1, 0.1) == 1.5
+    assert carries.sample_rate({1.5: 0, 1.0: 0}, 0.1, 0.1) == 1.5
+    assert carries.sample_rate({1.0: 0, 1.5: 1}, 0.1, 0.1) == 1.0
+    assert carries.sample_rate({1.5: 1, 1.0: 0}, 0.1, 0.1) == 1.0
+    # a code wrong at the lower rate gives none, whatever the higher rate did
+    assert carries.sample_rate({1.0: 1, 1.5: 0}, 0.1, 0.1) == 0.0
+    assert carries.sample_rate({1.5: 0, 1.0: 2}, 0.1, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("dnl, inl, rate", [(0.5, 0.2, 1.5), (0.2, 0.5, 1.5), (0.5001, 0.2, 0.0), (0.2, 0.5001, 0.0),
+                                             (-0.5001, 0.2, 0.0), (0.2, -0.5001, 0.0)])
+def test_a_dnl_or_inl_just_past_half_an_lsb_gives_no_rate(dnl, inl, rate):
+    assert carries.sample_rate({1.0: 0, 1.5: 0}, dnl, inl) == rate
+
+
+@pytest.mark.parametrize("errors, dnl, inl, message", [({}, 0.1, 0.1, "no rate was converted"),
+                                                       ({1.0: 0}, float("nan"), 0.1, "the DNL from the weights"),
+                                                       ({1.0: 0}, 0.1, float("inf"), "the INL from the weights"),
+                                                       ({1.0: -1}, 0.1, 0.1, "-1 wrong codes at 1 MS/s")])
+def test_a_rate_that_cannot_be_judged_is_an_error(errors, dnl, inl, message):
+    with pytest.raises(MeasureError, match=f"corner ss: {message}"):
+        carries.sample_rate(errors, dnl, inl, where="corner ss")

@@ -4,80 +4,87 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brusar import carries as carrymeasure
-from brusar import linearity, logicmeasure
 from brusar.benches import BenchError, logic
 from brusar.benches import __main__ as registry
-from brusar.benches import carries
+from brusar.benches import conversion as bench
 from brusar.measure import MeasureError
+from brusar.measure import conversion as carrymeasure
+from brusar.measure import linearity
+from brusar.measure import logic as logicmeasure
 
 VDD = 1.2
 LSB = carrymeasure.lsb(VDD)
 WEIGHTS = 0.95 * LSB * np.array([1.01, 1.98, 4.02, 7.97, 16.05, 31.9, 64.1, 127.6])
 GAIN, PEDESTAL, OFFSET = 0.998, -0.04 * LSB, 0.07 * LSB
-FIT = [LSB * value for value in carries.FIT_INPUTS]
+FIT = [LSB * value for value in bench.FIT_INPUTS]
+PERIOD = bench.period(1.0)
+SUPPLY, REFERENCE = 21e-6, 7e-6   # amperes that the made-up converter draws
 
 
 # DECK
 
-def test_the_deck_has_an_edge_for_every_step_and_the_top_plates_among_its_probes():
-    text, edges = carries.deck(Path("header.spice"), Path("cells.spice"), VDD, FIT)
+@pytest.mark.parametrize("rate, clock", [(1.0, 9e6), (1.5, 13.5e6)])
+def test_the_deck_has_an_edge_for_every_step_at_its_rate_and_the_top_plates_among_its_probes(rate, clock):
+    text, edges = bench.deck(Path("header.spice"), Path("cells.spice"), VDD, FIT, rate)
     assert len(edges) == logic.RESET_STEPS + 9 * len(FIT) + 1
-    assert np.diff(edges) == pytest.approx(logic.PERIOD)
+    assert np.diff(edges) == pytest.approx(1 / clock)
     instance = "Xdut vdd vss vrefp vrefn vinp vinn clk rst_n dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc comp sar8"
     assert instance in text
     assert "reltol=1e-3" in text and "method=gear" in text
-    assert f"pulse(0 {{vdd}} {edges[0]} 2e-10 2e-10 {logic.PERIOD / 2 - 2e-10} {logic.PERIOD})" in text
+    assert f"pulse(0 {{vdd}} {edges[0]} 2e-10 2e-10 {0.5 / clock - 2e-10} {1 / clock})" in text
     # the sides move about VDD/2 by half the difference each
     for source, sign in (("Vinp vinp", 1), ("Vinn vinn", -1)):
         levels = [float(v) for v in re.search(rf"^{source} 0 pwl\((.*)\)$", text, re.M)[1].split()[1::2]]
         assert levels[0] == pytest.approx(VDD / 2 + sign * FIT[0] / 2)
         assert levels[-1] == pytest.approx(VDD / 2 + sign * FIT[-1] / 2)
-    probes = carries.probes()
-    assert {"v(xdut.topp)", "v(xdut.topn)", "v(eoc)", "v(dout0)", "v(xdut.dp7)", "v(xdut.dn0)"} <= set(probes)
+    probes = bench.probes()
+    assert {"v(xdut.topp)", "v(xdut.topn)", "v(eoc)", "v(dout0)", "v(xdut.dp7)", "v(xdut.dn0)", "i(vdd)",
+            "i(vrefp)"} <= set(probes)
     saved = re.search(r"^save (.*)$", text, re.M)[1].split()
-    assert saved == probes and f"wrdata {carries.WAVE} {' '.join(probes)}" in text
+    assert saved == probes and f"wrdata {bench.WAVE} {' '.join(probes)}" in text
     # ten pins of 10 fF
     assert len(re.findall(r"^C\w+ \w+ 0 1e-14$", text, re.M)) == 10
 
 
 def test_the_input_moves_only_after_the_last_decision_of_the_conversion_before():
     values = [0.3, -0.2, 0.1]
-    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(values) + 1)
-    points = carries.difference(values, edges)
+    edges = bench.rising_edges(logic.RESET_STEPS + 9 * len(values) + 1, PERIOD)
+    points = bench.difference(values, edges, PERIOD)
     t, v = np.array(points).T
     assert np.all(np.diff(t) >= 0)
     for number in range(1, len(values)):
         step8 = edges[logic.RESET_STEPS + 9 * (number - 1) + 8]
-        moves = t[(t > step8) & (t < step8 + logic.PERIOD)]
+        moves = t[(t > step8) & (t < step8 + PERIOD)]
         # after the reading and the decision of step 8, and before the next step 0
-        assert moves.min() >= step8 + logic.PERIOD / 2 + logic.DECIDE
-        assert moves.max() <= step8 + logic.PERIOD - 10e-9
+        assert moves.min() >= step8 + PERIOD / 2 + logic.DECIDE
+        assert moves.max() <= step8 + PERIOD - 10e-9
     # steady from each step 0 to the end of its step 8
-    steps, _ = carries.instants(edges)
+    steps, _ = bench.instants(edges, PERIOD)
     for number, value in enumerate(values):
         start = edges[logic.RESET_STEPS + 9 * number]
         span = np.linspace(start, steps[number][-1], 200)
         assert np.interp(span, t, v) == pytest.approx(value)
 
 
-def test_breakpoints_pace_every_decision_and_nothing_else():
-    edges = logic.rising_edges(logic.RESET_STEPS + 9 * 2 + 1)
-    times = np.array(carries.pace(edges))
+@pytest.mark.parametrize("rate", bench.RATES)
+def test_breakpoints_pace_every_decision_and_nothing_else(rate):
+    clock_period = bench.period(rate)
+    edges = bench.rising_edges(logic.RESET_STEPS + 9 * 2 + 1, clock_period)
+    times = np.array(bench.pace(edges, clock_period))
     assert times[0] == 0 and np.all(np.diff(times) > 0)
-    start, stop = carries.PACED
-    per_step = round((stop - start) / carries.PACE) + 1
+    start, stop = bench.PACED
+    per_step = round((stop - start) / bench.PACE) + 1
     assert len(times) == 1 + 2 * 8 * per_step
     for index, edge in enumerate(edges):
-        fall = edge + logic.PERIOD / 2
-        inside = times[(times > edge) & (times < edge + logic.PERIOD)]
+        fall = edge + clock_period / 2
+        inside = times[(times > edge) & (times < edge + clock_period)]
         if (index - logic.RESET_STEPS) % 9 == 0 or index < logic.RESET_STEPS or index == len(edges) - 1:
             assert inside.size == 0
         else:
             assert inside[0] == pytest.approx(fall + start) and inside[-1] == pytest.approx(fall + stop)
             # clear of CLK's fall and of the input's move
-            assert start > 2 * logic.EDGE and fall + stop < edge + carries.MOVE * logic.PERIOD
-            assert np.diff(inside) == pytest.approx(carries.PACE)
+            assert start > 2 * logic.EDGE and fall + stop < edge + bench.MOVE * clock_period
+            assert np.diff(inside) == pytest.approx(bench.PACE)
 
 
 # SYNTHETIC TRANSIENTS
@@ -88,13 +95,14 @@ def conversion(vin, weights):
     return [sampled - weights @ carrymeasure.offsets(word, step) for step in range(1, 9)], word
 
 
-def wave_file(path, inputs, weights=WEIGHTS, wrong=None, end=None):
+def wave_file(path, inputs, rate=1.0, weights=WEIGHTS, wrong=None, end=None):
     """The waveform file of the made-up converter's transient, with one output off Table 1 at wrong = (step, name)."""
+    clock_period = bench.period(rate)
     vd, words = zip(*(conversion(vin, weights) for vin in inputs))
-    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(inputs) + 1)
+    edges = bench.rising_edges(logic.RESET_STEPS + 9 * len(inputs) + 1, clock_period)
     expected = logicmeasure.expected(words, logic.RESET_STEPS)
     fractions = (0.01, 0.49, 0.51, 0.99)
-    t = np.array([edge + f * logic.PERIOD for edge in edges for f in fractions])
+    t = np.array([edge + f * clock_period for edge in edges for f in fractions])
     columns = {"time": t, "v(clk)": np.tile(VDD * np.array([1, 1, 0, 0]), len(edges)),
                "v(xdut.cmp)": np.zeros_like(t)}
     difference = np.zeros(len(edges))
@@ -103,12 +111,16 @@ def wave_file(path, inputs, weights=WEIGHTS, wrong=None, end=None):
         difference[first + 1:first + 9] = row
     difference = np.repeat(difference, len(fractions))
     columns["v(xdut.topp)"], columns["v(xdut.topn)"] = VDD / 2 + difference / 2, VDD / 2 - difference / 2
-    for name, column in carries.columns().items():
+    for name, column in bench.columns().items():
         levels = []
         for number, outputs in enumerate(expected):
             level = outputs[name] if (number, name) != wrong else 1 - outputs[name]
             levels += [0, 0, level, level] if name == "CMP_CLK" else [level] * 4
         columns[column] = VDD * np.array(levels, dtype=float)
+    # the supplies deliver a steady current, and twice it before the first kept conversion
+    first = edges[logic.RESET_STEPS + 9]
+    columns["i(vdd)"] = np.where(t < first, -2 * SUPPLY, -SUPPLY)
+    columns["i(vrefp)"] = np.where(t < first, -2 * REFERENCE, -REFERENCE)
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     if end is not None:
@@ -117,43 +129,62 @@ def wave_file(path, inputs, weights=WEIGHTS, wrong=None, end=None):
     return edges, list(words)
 
 
-def transient(tmp_path, name, inputs, **changes):
+def transient(tmp_path, name, inputs, rate=1.0, **changes):
     path = tmp_path / f"{name}.txt"
-    edges, words = wave_file(path, inputs, **changes)
-    return carries.load(path, edges, inputs, VDD, "tt"), words
+    edges, words = wave_file(path, inputs, rate, **changes)
+    return bench.load(path, edges, inputs, VDD, rate, "tt"), words
 
 
-def runs(tmp_path, again=WEIGHTS):
-    """The fit run and the bench's two carries runs, which share the placed inputs in halves."""
+def runs(tmp_path, again=WEIGHTS, fast=WEIGHTS):
+    """The fit run and the bench's three runs: two carries runs at 1 MS/s and the code centres at 1.5 MS/s."""
     fit_run, _ = transient(tmp_path, "fit", FIT)
-    found = carries.model(fit_run, VDD, "tt")
-    placed = carries.placements(found, VDD, "tt")
-    carries_runs = [transient(tmp_path, f"carries{number}", [half[0], *half], weights=again)[0]
-                    for number, half in enumerate((placed[:5], placed[5:]), 1)]
-    return found, fit_run, carries_runs
+    found = bench.model(fit_run, VDD, "tt")
+    made = [transient(tmp_path, name, inputs, rate, weights=again if rate == 1.0 else fast)[0]
+            for name, rate, inputs in bench.plan(found, VDD, "tt")]
+    return found, fit_run, made
 
 
-def test_a_transient_is_read_into_its_steps_words_and_table_1(tmp_path):
+def test_a_transient_is_read_into_its_steps_words_table_1_and_currents(tmp_path):
     found, words = transient(tmp_path, "fit", FIT)
     assert found.words == words and found.table1_errors == 0 and found.lines == []
     assert found.vd[3] == pytest.approx(conversion(FIT[3], WEIGHTS)[0], abs=1e-12)
+    # from the first kept conversion's step 0 to the step 0 after the last
+    assert (found.supply, found.reference) == pytest.approx((SUPPLY, REFERENCE), rel=1e-3)
+    assert found.span == pytest.approx(9 * (len(FIT) - 1) * PERIOD)
 
 
-def test_the_made_up_converter_is_fitted_and_converts_at_its_carries_as_the_loop_predicts(tmp_path):
-    found, fit_run, carries_runs = runs(tmp_path)
-    figures, lines = carries.judge(found, fit_run, carries_runs, VDD, "tt")
+def test_the_plan_converts_the_carries_at_1_ms_and_the_centres_at_1_5_ms(tmp_path):
+    fit_run, _ = transient(tmp_path, "fit", FIT)
+    found = bench.model(fit_run, VDD, "tt")
+    planned = bench.plan(found, VDD, "tt")
+    assert [(name, rate, len(inputs)) for name, rate, inputs in planned] == [
+        ("carries1", 1.0, 6), ("carries2", 1.0, 6), ("fast", 1.5, 1 + len(bench.CENTRES))]
+    for name, rate, inputs in planned:
+        assert inputs[0] == inputs[1]   # the discarded conversion repeats the first
+    codes = [int(code) for _, _, inputs in planned
+             for code in carrymeasure.predict(found.fit.weights, found.gain, found.pedestal, found.offset, inputs[1:])]
+    assert codes == [127, 128, 63, 64, 191, 192, 31, 32, 223, 224, *bench.CENTRES]
+
+
+def test_the_made_up_converter_is_fitted_and_converts_as_the_loop_predicts_at_both_rates(tmp_path):
+    found, fit_run, made = runs(tmp_path)
+    figures, lines = bench.judge(found, fit_run, made, VDD, "tt")
+    assert figures["sample_rate_msps"] == 1.5
     assert figures["carry_errors"] == 0 and figures["table1_errors"] == 0
+    assert figures["wrong_codes_1000k"] == 0 and figures["wrong_codes_1500k"] == 0
+    assert (figures["supply_current_ua"], figures["reference_current_ua"]) == pytest.approx((21, 7), rel=1e-3)
     assert (figures["gain"], figures["pedestal_lsb"]) == pytest.approx((GAIN, PEDESTAL / LSB), abs=1e-9)
     assert [figures[f"weight{bit}_lsb"] for bit in range(8)] == pytest.approx(WEIGHTS / LSB, abs=1e-9)
     assert figures["attenuation"] == pytest.approx(0.95 * 254.63 / 255)
     assert abs(figures["offset_lsb"] - OFFSET / LSB) <= figures["offset_bracket_lsb"] / 2
     assert figures["fit_residual_lsb"] < 1e-9 and figures["weight_change_lsb"] < 1e-9
-    assert [word for run in carries_runs for word in run.words[1:]] == [
-        code for upper in carries.UPPERS for code in (upper - 1, upper)]
-    assert "carries run 2: conversion, input (LSB), predicted code, delivered code" in lines
-    assert [line.split() for line in lines if line.startswith(" 1 ")] == [["1", "-0.1500", "127", "127"],
-                                                                         ["1", "-0.2571", "127", "127"],
-                                                                         ["1", "+61.2599", "192", "192"]]
+    dnl, inl = linearity.dnl_inl(WEIGHTS)
+    assert figures["dnl_lsb_top"] == pytest.approx(np.max(np.abs(dnl)))
+    assert figures["inl_lsb_top"] == pytest.approx(np.max(np.abs(inl)))
+    assert "1.5 MS/s run 3: conversion, input (LSB), predicted code, delivered code" in lines
+    assert [line.split()[2:] for line in lines if line.startswith(" 1 ")] == [["127", "127"], ["127", "127"],
+                                                                             ["192", "192"], ["1", "1"]]
+    assert [line.split()[2:] for line in lines if line.startswith(" 2 ")][-1] == ["254", "254"]
 
 
 def test_a_bit_7_that_grows_after_the_fit_moves_the_carries_below_it(tmp_path):
@@ -161,10 +192,21 @@ def test_a_bit_7_that_grows_after_the_fit_moves_the_carries_below_it(tmp_path):
     # 0.25 LSB under each of them 0.15 LSB over it; 127/128, 191/192 and 223/224 do not move
     grown = WEIGHTS.copy()
     grown[7] += 0.4 * LSB
-    found, fit_run, carries_runs = runs(tmp_path, again=grown)
-    figures, _ = carries.judge(found, fit_run, carries_runs, VDD, "tt")
-    assert figures["carry_errors"] == 2
+    found, fit_run, made = runs(tmp_path, again=grown)
+    figures, _ = bench.judge(found, fit_run, made, VDD, "tt")
+    assert figures["carry_errors"] == 2 and figures["wrong_codes_1000k"] == 2
+    assert figures["sample_rate_msps"] == 0
     assert figures["weight_change_lsb"] == pytest.approx(0.4)
+
+
+def test_a_code_wrong_only_at_1_5_ms_leaves_the_rate_at_1(tmp_path):
+    # a whole LSB more on bit 6 at 1.5 MS/s moves codes 64 to 127 by one
+    grown = WEIGHTS.copy()
+    grown[6] += 1.0 * LSB
+    found, fit_run, made = runs(tmp_path, fast=grown)
+    figures, _ = bench.judge(found, fit_run, made, VDD, "tt")
+    assert figures["wrong_codes_1000k"] == 0 and figures["wrong_codes_1500k"] > 0
+    assert figures["sample_rate_msps"] == 1.0 and figures["carry_errors"] == 0
 
 
 def test_an_output_off_table_1_is_counted(tmp_path):
@@ -173,7 +215,7 @@ def test_an_output_off_table_1_is_counted(tmp_path):
 
 
 def test_a_waveform_that_ends_early_names_the_conversion_and_step(tmp_path):
-    edges = logic.rising_edges(logic.RESET_STEPS + 9 * len(FIT) + 1)
+    edges = bench.rising_edges(logic.RESET_STEPS + 9 * len(FIT) + 1, PERIOD)
     end = edges[logic.RESET_STEPS + 9 * 3 + 6]
     with pytest.raises(MeasureError, match=r"fit.txt at corner tt: conversion 3, step 6, is read at .* outside"):
         transient(tmp_path, "fit", FIT, end=end)
@@ -185,20 +227,20 @@ def test_a_missing_column_or_a_garbled_line_fails_naming_the_file(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join([lines[0].replace("v(xdut.topn)", "v(xdut.topx)"), *lines[1:]]) + "\n")
     with pytest.raises(BenchError, match=r"fit.txt: no column v\(xdut.topn\)"):
-        carries.load(path, edges, FIT, VDD, "tt")
+        bench.load(path, edges, FIT, VDD, 1.0, "tt")
     lines[7] = lines[7][:40] + "garbled" + lines[7][47:]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError, match="fit.txt, line 8: a field is not a number"):
-        carries.load(path, edges, FIT, VDD, "tt")
+        bench.load(path, edges, FIT, VDD, 1.0, "tt")
     path.unlink()
     with pytest.raises(BenchError, match="fit.txt: waveform file not found"):
-        carries.load(path, edges, FIT, VDD, "tt")
+        bench.load(path, edges, FIT, VDD, 1.0, "tt")
 
 
 # REGISTRY
 
 def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(tmp_path, monkeypatch, capsys):
-    assert registry.BENCHES["carries"] is carries.carries
+    assert registry.BENCHES["conversion"] is bench.conversion
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -206,5 +248,5 @@ def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(tmp_p
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert registry.main(["carries"]) == 1
-    assert "carries: the netlist" in capsys.readouterr().err
+    assert registry.main(["conversion"]) == 1
+    assert "conversion: the netlist" in capsys.readouterr().err

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from brusar import linearity, logicmeasure
+from brusar.measure import linearity
+from brusar.measure import logic as logicmeasure
 from brusar.measure import MeasureError, _checked
 
 BITS = linearity.BITS
@@ -194,6 +195,46 @@ def placements(weights, gain, pedestal, offset, uppers, margin, full_scale, wher
                                    f"scale of {full_scale:.6g} V")
             inputs.append(float(vin))
     return inputs
+
+
+def centres(weights, gain, pedestal, offset, codes, full_scale, where="conversion"):
+    """Inputs at the middle of each code, between its lower and its upper transition."""
+    edges = linearity.transitions(weights)
+    inputs = []
+    for code in codes:
+        if not 1 <= code < (1 << BITS) - 1:
+            raise MeasureError(f"{where}: code {code} has no transition on one side, so no centre")
+        middle = ((edges[code - 1] + edges[code]) / 2 + offset - pedestal) / gain
+        if abs(middle) > full_scale:
+            raise MeasureError(f"{where}: the centre {middle:.6g} V of code {code} lies outside the full scale of "
+                               f"{full_scale:.6g} V")
+        inputs.append(float(middle))
+    return inputs
+
+
+# SAMPLE RATE
+
+def sample_rate(errors, dnl, inl, limit=0.5, where="conversion"):
+    """The highest rate whose conversions, and those of every lower rate, all returned the predicted code.
+
+    errors maps each rate to its count of wrong codes. A DNL or INL past the limit gives 0, since
+    the predicted codes are then no converter's that meets the specification.
+    """
+    if not errors:
+        raise MeasureError(f"{where}: no rate was converted")
+    for name, value in (("DNL", dnl), ("INL", inl)):
+        if not np.isfinite(value):
+            raise MeasureError(f"{where}: the {name} from the weights is not a number")
+    if max(abs(dnl), abs(inl)) > limit:
+        return 0.0
+    reached = 0.0
+    for rate in sorted(errors):
+        if errors[rate] < 0:
+            raise MeasureError(f"{where}: {errors[rate]} wrong codes at {rate:g} MS/s")
+        if errors[rate]:
+            break
+        reached = rate
+    return reached
 
 
 def largest_change(weights, again):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy import optimize
 
-from brusar import measure
+from brusar.measure import comparator as measure
 from brusar.measure import MeasureError, _checked
 
 SFDR_MIN_SAMPLES = 8

@@ -65,7 +65,7 @@ Besides the units and its own bit lines, TOPP carries 43.5 fF to VSS, 1.5 fF to 
 
 ## Linearity bench
 
-The linearity bench (`python3 -m brusar.benches linearity`, a signoff command bench) steps each of the 24 bottom-plate nets of the extracted cell in turn by VREF and takes the group's weight from the steps of both top plates, at the sample's mismatch seed. A behavioural SAR loop with those weights gives every code transition, and the bench prints the largest absolute DNL and INL (endpoint fit), the codes where they occur, the signed DNL at 127/128, the gain and the carry error of the extracted coupling. The deck is benches/linearity.sp, the loop is brusar/linearity.py.
+The linearity bench (`python3 -m brusar.benches linearity`, a signoff command bench) steps each of the 24 bottom-plate nets of the extracted cell in turn by VREF and takes the group's weight from the steps of both top plates, at the sample's mismatch seed. A behavioural SAR loop with those weights gives every code transition, and the bench prints the largest absolute DNL and INL (endpoint fit), the codes where they occur, the signed DNL at 127/128, the gain and the carry error of the extracted coupling. The deck is benches/linearity.sp, the loop is brusar/measure/linearity.py.
 
 `signoff sim signoff/sar8.toml linearity --samples 40` on the extracted cell gave:
 

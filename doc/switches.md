@@ -124,7 +124,7 @@ Each kind of figure that the bench prints is compared once with a hand calculati
 - Stress against the node voltages read from the waveform at the worst instant, within 1 uV (1.795 V at tt, the gate-drain voltage of xsp's switch).
 - VREFP's charge against the charge equation of brusar/equations.py for the same trial codes: 5.376 against 5.054 pC at tt (`python3 -m pytest -s tests/test_switches_bench.py -k charge`; the test allows 15 %, and the rest is the drivers' own through-current and junctions).
 
-The measurements themselves (brusar/switchmeasure.py) have their own tests in tests/test_switchmeasure.py.
+The measurements themselves (brusar/measure/switches.py) have their own tests in tests/test_switchmeasure.py.
 
 ## Known weaknesses
 
