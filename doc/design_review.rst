@@ -15,13 +15,13 @@ First review
      - Covered by
    * - 1
      - The transfer equation scaled the input by the top-plate attenuation, and zero input is the 127/128 threshold.
-     - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). On the extracted converter the carries bench of signoff/sar8.toml fits the weights, the input gain, the pedestal and the comparator's offset from the settled top plates of a fit run, places inputs 0.25 LSB each side of five major carries where the loop puts them, and all ten convert to the loop's word at tt, ss and ff (rows carry_errors and carry_table1_errors; the converter's notes, section Carries at transistor level). The conversion bench, which places inputs at the code centres over the whole range and finds the sample rate, is not written yet.
+     - Partly. tests/test_cdac_equations.py checks the transfer equation with Cp at 5 % of Cs against a hand calculation and against the charge on two floating arrays switched from mid-scale, and the linearity loop puts zero input at the 127/128 threshold (tests/test_linearity.py). On the extracted converter the carries bench of signoff/sar8.toml fits the weights, the input gain, the pedestal and the comparator's offset from the settled top plates of a fit run, places inputs 0.25 LSB each side of five major carries where the loop puts them, and all ten convert to the loop's word at tt, ss and ff (rows carry_errors and carry_table1_errors of the conversion bench; the converter's notes, section Conversion at transistor level). The same bench converts the centres of codes 1, 254, 127 and 128 at 1.5 MS/s, and every code is the loop's at each corner (sample_rate 1.5 MS/s).
    * - 2
      - trnoise does not repeat under a fixed seed.
      - The comparator's noise source is trrandom (type 2). tests/test_noise_static.py checks that one source gives the same samples twice under one seed, and tests/test_comparator_benches.py that the comparator_noise bench gives the same figure twice. tests/test_search_comparator.py runs a four-trial search of the comparator twice with one seed and compares the size table, the sizing record and the netlist byte for byte, and shows that a search stopped after one trial, with a candidate left running, resumes to the same files.
    * - 3
      - CI did not fit in 60 minutes.
-     - Partly. The CI cost notes hold the measured cost of every step that exists, now with the top cell's checks and the carries bench, whose three corners run side by side for about 40 minutes and set the sign-off's wall time. The layout faults are planted in the cdac cell. The conversion and FFT benches are not built yet, and the CI cost notes give their estimate from the carries bench's time a period.
+     - Partly. The CI cost notes hold the measured cost of every step, with the converter's conversion and FFT benches. The FFT and the conversion bench's fit hold the logic as its RTL through d_cosim, and the logic bench converts six words where it converted 14, so CI stays inside 60 minutes on 8 cores, but it passes the 45 minutes at which a remedy must be chosen before more benches come; the CI cost notes say which steps would move. The layout faults are planted in the cdac cell.
    * - 4
      - A coupling budget per bit line lets DNL reach -0.8 LSB.
      - tests/test_cdac_equations.py tests the carry budget with a case at 0.15 unit and one just past it, and eight lines at 0.1 unit, which miss it. The linearity bench runs on the extracted cdac cell, whose extraction keeps the bit-line coupling, and prints the carry error (0.030 unit in `signoff sim signoff/sar8.toml linearity`). The CDAC notes, section Layout, give the coupling of each bit.
@@ -61,7 +61,7 @@ A second review read the design and the specification and simulated nothing. Bot
      - Rule and where it stands
    * - 1
      - At the edge from step 0 into step 1, SAMPLE falls as register bit 7 rises. If the DAC's bit 7 is SAMPLE OR register bit 7, a race can drop it for a moment and move the top plates while the sampling switch opens.
-     - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (2.2 mV at most after extraction at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and the reset state needs mid-scale: by the bench in signoff/sar_logic.toml, which CI runs, and by spec:table1_errors in signoff/sar8.toml, whose entry runs at a release because it costs about 30 minutes.
+     - The SAR logic drives the DAC from flip-flops with no gating after them, set to 1000 0000 on entering step 0 and held through step 1, whose trial code is the same (rtl/sar_logic.v; bits 6 to 0 share their flip-flops with the register, which equals the DAC there in every step). The sar_logic bench of signoff/sar8.toml runs the extracted block at 1.2 V at tt, ss and ff, and the row dac_hold_glitch holds every DAC output within 0.12 V of its rail from 5 ns before to 20 ns after each edge from step 0 to step 1 (4.4 to 5.8 mV in `signoff sim signoff/sar8.toml sar_logic`). The planted fault dac_bit7_gated makes DAC bit 7 the OR of SAMPLE and register bit 7. On the routed block the OR shows no excursion at that edge (2.2 mV at most after extraction at tt, ss and ff), so the race that this case fears does not appear there, and the fault is caught instead in reset, where the OR gives 0 and the reset state needs mid-scale: by the bench in signoff/sar_logic.toml, which CI runs, and by spec:table1_errors in signoff/sar8.toml, whose entry runs at a release because it rebuilds the block and runs the logic bench at three corners again (about 30 minutes with the bench's former 14 words).
    * - 2
      - Top-cell wiring can add coupling to the bit lines that the cdac cell's dnl and inl rows never see. The conversion bench measures the same wrong weights and places its inputs at the codes they predict, so sample_rate passes, and SNDR can still pass with a DNL over 0.5 LSB.
-     - Partly. The carries bench measures the weights of the extracted sar8 itself, with the top cell's wiring on the top plates, from its own conversions (the converter's notes, section Carries at transistor level). Its weights are smaller than the cdac cell's by one factor for bits 7 to 1 at each corner (38 to 52 fF added to each top plate), so the top cell adds a gain error and no difference between the bits that the fit resolves. The loop of brusar/measure/linearity.py gives a DNL of 0.023, 0.022 and 0.030 LSB and an INL of 0.020, 0.019 and 0.025 LSB at tt, ss and ff from the weights that the bench printed (five digits), computed outside the bench. The rule itself, that the conversion bench takes DNL and INL from these weights and prints a sample rate of 0 when either passes 0.5 LSB, comes with the conversion bench, and stays in the pending row sar8:spec:sample_rate*.
+     - The conversion bench measures the weights of the extracted sar8 itself, with the top cell's wiring on the top plates, from its own conversions (the converter's notes, section Conversion at transistor level). Its weights are smaller than the cdac cell's by one factor for bits 7 to 1 at each corner (39 to 52 fF added to each top plate), so the top cell adds a gain error and no difference between the bits that the fit resolves. The bench takes DNL and INL from these weights through the loop of brusar/measure/linearity.py (dnl_lsb_top 0.019, 0.019 and 0.022 LSB and inl_lsb_top 0.021, 0.019 and 0.025 LSB at tt, ss and ff in `signoff sim signoff/sar8.toml conversion`), and prints a sample rate of 0 when either passes 0.5 LSB (tests/test_conversion.py holds 0.5001 LSB of either sign against 0.5).

@@ -76,7 +76,7 @@ One step must close within the 55.6 ns of CLK high at the slow corner (ss, 110 C
 | comparator decision at 0.5 LSB | 4.20 ns | `signoff sim signoff/sar8.toml comparator_timing` | 55.6 ns while CLK is low |
 | input tracking error at the sampling edge, one common delay taken out | 0.044 LSB | `signoff sim signoff/sar8.toml switches` | 111 ns in step 0 |
 
-The margin is large at 1 MS/s, so the sample rate is measured on the whole converter rather than assumed from this table.
+The margin is large at 1 MS/s, so the sample rate is measured on the whole converter rather than assumed from this table. At 1.5 MS/s CLK is high for 37 ns, and the conversion bench converts there at every corner (section Conversion at transistor level).
 
 ## Floorplan
 
@@ -105,12 +105,23 @@ The cell is 183.33 by 215.64 um. From the bottom up it holds the logic block, th
 
 Besides the units and its bit lines, the extracted TOPP carries 172.1 fF of wiring capacitance in the top cell against 160.9 fF in the cdac cell alone (sums of the capacitors on that net in build/extracted/sar8.spice and build/extracted/cdac.spice). The top's own 11.2 fF are mostly 4.9 fF more to VSS, 1.9 fF to VINP and 1.2 fF more to TOPN. The gates of the comparator's input pair and the switch's junction add more, which the wiring sums leave out.
 
-## Carries at transistor level
+## The logic as its RTL
 
-The carries bench (`python3 -m brusar.benches carries`, a command bench of signoff/sar8.toml on the extracted sar8) runs the whole converter at 9 MHz with the logic block at transistor level and no noise sources. Its code is in brusar/benches/carries.py and brusar/carries.py, and its deck is benches/carries.sp. It runs three transients, each from reset, and each discards its first conversion.
+With the logic block at transistor level a CLK period of the extracted converter takes about 13 s at one thread, and the block's 1828 MOSFETs and 6027 parasitic capacitors take nearly all of it. The analog core alone, 257 MOSFETs, 656 MIM units and 717 capacitors, takes about 1 s a period. The benches that need many conversions but no property of the logic's transistors therefore hold the logic as its own RTL (rtl/sar_logic.v), compiled by Verilator into a library for ngspice's d_cosim (`make logic` builds build/cosim/sar_logic.so).
 
-1. The fit run converts three inputs: -0.15 and +0.15 LSB, which bracket the comparator's offset, and -90 LSB, which sets bit 7's weight and the input gain. The settled top-plate difference Vd is read at the end of CLK high in every step, just before the comparator's clock rises. With the trial code c(s) of Table 1 in step s and m = 1000 0000, a least-squares fit of Vd(s) = Vs - sum_k W_k (c_k(s) - m_k) over every step gives the eight weights W_k and each conversion's sampled value Vs. A line Vs = g Vin + q gives the input gain g and the pedestal q. The attenuation is sum_k W_k x 128 / (255 VREF). Every decision brackets the comparator's offset Vos, which lies between the largest Vd that gave 0 and the least Vd that gave 1, and the bench takes the bracket's middle.
-2. Two carries runs side by side, one ngspice each, convert ten inputs 0.25 LSB each side of the transitions 127/128, 63/64, 191/192, 31/32 and 223/224, placed where the behavioural loop of brusar/linearity.py puts them with the fitted W, g, q and Vos. carry_errors counts the conversions whose word differs from the loop's, and table1_errors the steps of both transients in which SAMPLE, the DAC outputs, EOC, DOUT or CMP_CLK differ from Table 1 for the word that the conversion delivered. The weights are fitted again from the carries runs' own steps, and weight_change_lsb is the largest difference from the fit run's. The two carries runs share the ten inputs in halves so that a corner takes 39 periods of fit and 57 of carries end to end, each run with its own reset and discarded conversion.
+brusar/cosim.py makes that netlist from the extracted sar8. It removes every device with a node inside the logic block (their nets start with xlogic_), then every capacitor left on a node that nothing else touches, and puts in the RTL with its bridges. The inputs CLK, RST_N and CMP cross at VDD/2 with 0.1 ns of delay, and the outputs leave with 0.2 ns edges between 0 and VDD. d_cosim gives every output one delay, which the benches set at each corner to the logic's clk_to_dac from the sar_logic bench less the bridges' 0.2 ns (benches/models.toml: 3.86, 5.31 and 2.79 ns at tt, ss and ff). CMP_CLK, which the block makes from CLK through gates, is late by the same delay, which shortens the comparator's time and is on the safe side. The model draws no current and cannot glitch, so supply current, the logic's glitch rows and Table 1 stay with the runs that hold the logic at transistor level.
+
+On the fit deck at tt the RTL gave the same four words as the transistor-level logic and settled top-plate readings within 0.007 LSB. The weights that the conversion bench fits again from its transistor-level runs differ from the RTL fit's by 0.013 LSB at most (weight_change_lsb, below).
+
+## Conversion at transistor level
+
+The conversion bench (`python3 -m brusar.benches conversion`, a command bench of signoff/sar8.toml on the extracted sar8) measures the converter's own weights and converts inputs that those weights place, with no noise sources. Its code is in brusar/benches/conversion.py and brusar/measure/conversion.py, and its deck is benches/conversion.sp. It runs four transients at each corner, each from reset, and each discards its first conversion.
+
+1. The fit run holds the logic as its RTL and converts three inputs at 1 MS/s: -0.15 and +0.15 LSB, which bracket the comparator's offset, and -90 LSB, which sets bit 7's weight and the input gain. The settled top-plate difference Vd is read at the end of CLK high in every step, just before the comparator's clock rises. With the trial code c(s) of Table 1 in step s and m = 1000 0000, a least-squares fit of Vd(s) = Vs - sum_k W_k (c_k(s) - m_k) over every step gives the eight weights W_k and each conversion's sampled value Vs. A line Vs = g Vin + q gives the input gain g and the pedestal q. The attenuation is sum_k W_k x 128 / (255 VREF). Every decision brackets the comparator's offset Vos, which lies between the largest Vd that gave 0 and the least Vd that gave 1, and the bench takes the bracket's middle. DNL and INL of the converter (dnl_lsb_top, inl_lsb_top) come from the fitted weights through the behavioural loop of brusar/measure/linearity.py.
+2. Two carries runs at 1 MS/s, side by side, convert ten inputs 0.25 LSB each side of the transitions 127/128, 63/64, 191/192, 31/32 and 223/224, placed where the loop puts them with the fitted W, g, q and Vos. The weights are fitted again from these runs' own steps, and weight_change_lsb is the largest difference from the fit run's.
+3. A run at 1.5 MS/s (CLK at 13.5 MHz), beside them, converts the centres of codes 1, 254, 127 and 128 in that order: both ends of the range, each a full-scale step from the input before it, and the major carry.
+
+The last three runs hold the logic at transistor level. carry_errors counts the conversions of step 2 whose word differs from the loop's, and table1_errors the steps of those three runs in which SAMPLE, the DAC outputs, EOC, DOUT or CMP_CLK differ from Table 1 for the word that the conversion delivered. sample_rate_msps is the highest of the two rates at which every conversion of that rate and of the rate below it returned the loop's word, 0 when none did, and 0 when the DNL or INL from the weights passes 0.5 LSB. supply_current_ua and reference_current_ua are the mean currents of VDD and VREFP over the whole conversions of the two runs at 1 MS/s, from the step 0 of the first conversion kept to the step 0 after the last. The carries cover codes 31 to 224 at 1 MS/s, and codes 1 and 254 are converted only at 1.5 MS/s, where each step is shorter.
 
 The input of each conversion steps at 0.75 of step 8 of the conversion before, after that step's reading and decision, so its feedthrough to the held top plates reaches no reading. A conversion that does not finish, a waveform that ends early, a fit whose rms residual passes 0.05 LSB or whose offset bracket is empty or wider than 0.4 LSB stops the bench with an error that names the corner, the conversion and the step. Half the widest bracket and the largest residual together fill the 0.25 LSB margin, so an input placed from an accepted fit lies on its side of the transition.
 
@@ -118,33 +129,64 @@ Gear integration at reltol = 1e-3, which the logic bench uses, took time steps o
 
 ### Figures after extraction
 
-From `signoff sim signoff/sar8.toml carries` on the extracted cells, 25 min 57 s of wall time and 125 core-minutes for the three corners run side by side:
+From `signoff sim signoff/sar8.toml conversion` on the extracted cells, 36 min 38 s of wall time and 150 core-minutes for the three corners, run beside the FFT bench and about six other simulations on the machine:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
+| sample_rate_msps | 1.5 | 1.5 | 1.5 | 1.0 or more |
+| supply_current_ua | 14.49 | 13.98 | 15.06 | 40 or less |
+| reference_current_ua | 8.91 | 9.75 | 8.19 | |
+| dnl_lsb_top | 0.019 | 0.019 | 0.022 | |
+| inl_lsb_top | 0.021 | 0.019 | 0.025 | |
 | carry_errors | 0 | 0 | 0 | 0 |
 | table1_errors | 0 | 0 | 0 | 0 |
-| attenuation | 0.9782 | 0.9813 | 0.9743 | |
-| gain | 0.99955 | 0.99959 | 0.99949 | |
-| pedestal_lsb | 0.0003 | -0.0016 | 0.0019 | |
-| offset_lsb | 0.0935 | 0.0003 | 0.0006 | |
-| offset_bracket_lsb | 0.114 | 0.300 | 0.299 | |
-| fit_residual_lsb | 0.0153 | 0.0143 | 0.0166 | |
-| weight_change_lsb | 0.0172 | 0.0142 | 0.0208 | |
+| wrong_codes_1000k, wrong_codes_1500k | 0, 0 | 0, 0 | 0, 0 | |
+| attenuation | 0.97816 | 0.98128 | 0.97423 | |
+| gain | 0.99946 | 0.99951 | 0.99937 | |
+| pedestal_lsb | -0.0023 | -0.0036 | -0.0014 | |
+| offset_lsb | 0.0934 | 0.0003 | 0.0006 | |
+| offset_bracket_lsb | 0.114 | 0.300 | 0.300 | |
+| fit_residual_lsb | 0.0196 | 0.0182 | 0.0209 | |
+| weight_change_lsb | 0.0110 | 0.0098 | 0.0127 | |
 
 | Weight (LSB) | bit 7 | bit 6 | bit 5 | bit 4 | bit 3 | bit 2 | bit 1 | bit 0 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 125.21 | 62.615 | 31.297 | 15.649 | 7.8184 | 3.9087 | 1.9590 | 0.98097 |
-| ss | 125.61 | 62.813 | 31.397 | 15.698 | 7.8448 | 3.9236 | 1.9616 | 0.98470 |
-| ff | 124.71 | 62.367 | 31.172 | 15.587 | 7.7857 | 3.8904 | 1.9501 | 0.97834 |
+| tt | 125.21 | 62.609 | 31.300 | 15.646 | 7.8170 | 3.9091 | 1.9594 | 0.98122 |
+| ss | 125.61 | 62.809 | 31.398 | 15.696 | 7.8436 | 3.9246 | 1.9614 | 0.98498 |
+| ff | 124.71 | 62.359 | 31.175 | 15.584 | 7.7845 | 3.8898 | 1.9512 | 0.97866 |
 
-Every one of the thirteen judged conversions of each corner gave the loop's word. At tt the carries runs converted -0.1567, +0.3433, -62.7804, -62.2804, +62.4865, +62.9865, -94.1121, -93.6121, +93.7980 and +94.2980 LSB into 127, 128, 63, 64, 191, 192, 31, 32, 223 and 224 (the report file carries.report of the tt run). An earlier version of the bench, which converted the ten inputs in one transient and paced the comparator to 15 ns, gave the same words, and weights within 0.001 LSB, at each corner. The offset at tt is the middle of a bracket of 0.114 LSB. At ss and ff the two fit inputs at -0.15 and +0.15 LSB were decided as expected and set a bracket of 0.30 LSB about zero, so there the offset is known only to lie within it.
+Every one of the fourteen judged conversions of each corner gave the loop's word. At tt the carries runs converted -0.1542, +0.3458, -62.7882, -62.2882, +62.4890, +62.9890, -94.1147, -93.6147, +93.8057 and +94.3057 LSB into 127, 128, 63, 64, 191, 192, 31, 32, 223 and 224, and the run at 1.5 MS/s -123.7103, +123.8939, -0.3983 and +0.5866 LSB into 1, 254, 127 and 128 (conversion.report of the tt run). The offset at tt is the middle of a bracket of 0.114 LSB. At ss and ff the two fit inputs at -0.15 and +0.15 LSB were decided as expected and set a bracket of 0.30 LSB about zero, so there the offset is known only to lie within it.
 
-The fit's residual, about 0.015 LSB rms, is mostly a difference of about 0.02 LSB between each fitted Vs and its step-1 reading. The held top plates still move by 0.001 to 0.0025 LSB in the 11 ns before a reading, which the fit's model has no term for. It is a twentieth of the margin.
+The earlier carries bench fitted the same weights with the logic at transistor level (`signoff sim signoff/sar8.toml carries` at commit 7dfa784): 125.21, 62.615, 31.297, 15.649, 7.8184, 3.9087, 1.9590 and 0.98097 LSB at tt, within 0.007 LSB of the RTL fit's, and its ten carries gave the same words at each corner.
+
+The fit's residual, about 0.02 LSB rms, is mostly a difference of about 0.02 LSB between each fitted Vs and its step-1 reading. The held top plates still move by 0.001 to 0.0025 LSB in the 11 ns before a reading, which the fit's model has no term for. It is a twelfth of the margin.
+
+### Supply current against the blocks' own
+
+The conversion bench's 14.49 uA at tt was compared with the sum of the blocks' own currents at tt, each from its own bench on the extracted cells:
+
+| Block | Current at 1 MS/s | Run |
+|---|---|---|
+| SAR logic | 12.19 uA | `signoff sim signoff/sar8.toml sar_logic`, logic_current_ua at tt |
+| comparator | 1.38 uA, eight decisions of 207 fJ from 1.2 V | `brusar verify comparator --extracted build/extracted/comparator.spice` (comparator notes) |
+| sampling switches, both | 0.19 uA | the switches bench's steps deck at tt with i(vdd) written out, averaged over its last two conversions |
+| sum | 13.76 uA | |
+
+The sum is 5 % under the converter's figure. In the converter the logic sees the comparator's real decisions, some of them near the offset, where the latch regenerates for longer, and drives the COMP and DOUT pins. The drivers take their current from VREFP and VREFN, not VDD.
+
+### Energy per conversion
+
+At 1 MS/s, from the bench's currents and each corner's own VDD (VREFP at VDD):
+
+| Corner | VDD only | VDD and VREFP |
+|---|---|---|
+| tt, 1.20 V | 17.4 pJ | 28.1 pJ |
+| ss, 1.14 V | 15.9 pJ | 27.1 pJ |
+| ff, 1.26 V | 19.0 pJ | 29.3 pJ |
 
 ### Hand calculation of the placement
 
-At 127/128 the transition of the loop lies at a code level of zero, so the input there is (Vos - q) / g. With the tt figures, (0.0934929 - 0.0002724) / 0.999554 = 0.09326 LSB, and the inputs 0.25 LSB each side are -0.1567 and +0.3433 LSB, as the bench placed them. At 63/64 the level is -W7 + W6 = -125.211 + 62.6153 = -62.5957 LSB, the input (-62.5957 + 0.0932) / 0.999554 = -62.5304 LSB, and the bench placed -62.7804 and -62.2804. tests/test_carries.py holds the 127/128 case at unit gain to 1 nV.
+At 127/128 the transition of the loop lies at a code level of zero, so the input there is (Vos - q) / g. With the tt figures, (0.093394 + 0.0023235) / 0.99946 = 0.09577 LSB, and the inputs 0.25 LSB each side are -0.1542 and +0.3458 LSB, as the bench placed them. At 63/64 the level is -W7 + W6 = -125.2094 + 62.6091 = -62.6003 LSB, the input (-62.6003 + 0.0957) / 0.99946 = -62.5384 LSB, and the bench placed -62.7882 and -62.2882. tests/test_conversion.py holds the 127/128 case at unit gain to 1 nV.
 
 ### Weights against the cdac cell
 
@@ -152,8 +194,35 @@ The linearity bench steps each bottom-plate group of the extracted cdac cell alo
 
 | Corner | cdac bit 7 | cdac bit 0 | attenuation, cdac alone | attenuation, converter | ratio | added top-plate capacitance |
 |---|---|---|---|---|---|---|
-| tt | 126.576 | 0.9895 | 0.98887 | 0.9782 | 0.98921 | 44 fF |
-| ss | 126.798 | 0.9912 | 0.99061 | 0.98132 | 0.99063 | 38 fF |
-| ff | 126.300 | 0.9874 | 0.98671 | 0.97426 | 0.98738 | 52 fF |
+| tt | 126.576 | 0.9895 | 0.98887 | 0.97816 | 0.98917 | 44 fF |
+| ss | 126.798 | 0.9912 | 0.99061 | 0.98128 | 0.99058 | 39 fF |
+| ff | 126.300 | 0.9874 | 0.98671 | 0.97423 | 0.98735 | 52 fF |
 
 The added capacitance is Cs / a_cdac x (a_cdac / a_converter - 1) with Cs = 256 units of 15.68 fF. It is what the top cell puts on each top plate: 11.2 fF of its own wiring (Sign-off of the top cell, above), the comparator's input in reset, about 35 fF by the CDAC notes (the readings are taken while the comparator is in reset), and the junctions of the open sampling switch. The fixed parasitic that the CDAC's sizing budgets, 150 fF, is the comparator's input while it evaluates, which does not load the readings, so the converter's attenuation lies above the 0.9536 that the CDAC notes predict. Bit 0's ratio lies 0.2 to 0.35 % above the others, about 0.003 LSB, inside the fit's residual.
+
+## Spectrum
+
+The FFT bench (`python3 -m brusar.benches fft`, a command bench of signoff/sar8.toml on the extracted sar8) converts a coherent sine near Nyquist with the logic as its RTL. Its code is in brusar/benches/fft.py and brusar/measure/spectrum.py, and it shares the conversion bench's deck.
+
+- It first runs the conversion bench's fit run, with no noise, and takes the measured full scale from the loop's first and last transitions, stretched to 256 codes (250.5 LSB of input at tt), and its centre.
+- The input is a sine at -1 dBFS of that full scale about that centre, at M / N of the sample rate with N = 64 and M = 31 (odd, prime to N, 484.4 kHz at 1 MS/s). The 64 samples are shared by two records of 32 that run side by side, each from its own reset and discarded conversion, and each record's sine starts at the phase of its first sample.
+- The comparator's noise is a trrandom source in series with the gates of the comparator's P input pair, with the input-referred sigma of the comparator_noise bench at the corner (benches/models.toml: 0.0231, 0.0256 and 0.0138 LSB at tt, ss and ff). It takes a new value a quarter period after each rising edge of CLK, while the comparator is in reset, so each decision sees one sample.
+- kT/C is a trrandom source in series with VINP, with sigma sqrt(2 k T / Cs) for the two arrays sampled apart (Cs = 4.014 pF, the CDAC notes; 45 uV at 27 C), the temperature from the corner's .temp. It takes a new value in step 4 of each conversion with CLK high, so each sample sees one.
+- Each record has its own seed (11 and 12), set by `setseed` before the transient.
+- A change of either noise source on an edge of CLK stopped ngspice on a time step too small, because its breakpoint lay a rounding error from CLK's, and so did two changes at the same instant. That is why each takes its value at its own point inside CLK high.
+
+sndr_db and sfdr_db come from the FFT of the 64 codes with no window: the signal in bin M, noise and distortion in every other bin but DC, SFDR against the largest of them, and ENOB = (SNDR - 1.76) / 6.02. sndr_fit_db is the SNDR of a least-squares fit of an offset and a sine at M / N to the same codes. A record that is not coherent or shorter than 32 samples is refused. The measurement's tests (tests/test_spectrum.py) give 49.81 dB for an ideal 8-bit quantiser of a full-scale sine at N = 4096, against 49.9 dB by the formula.
+
+From `signoff sim signoff/sar8.toml fft` on the extracted cells, 27 min 34 s of wall time and 65 core-minutes for the three corners beside the conversion bench:
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| sndr_db | 48.65 | 48.72 | 48.62 | 45 or more |
+| sfdr_db | 56.84 | 58.20 | 57.89 | |
+| enob | 7.79 | 7.80 | 7.78 | |
+| sndr_fit_db | 48.65 | 48.72 | 48.62 | |
+| signal_codes | 114.01 | 114.02 | 114.02 | |
+
+The sine fit agrees with the FFT to the last printed digit at each corner, as it must for a coherent record. The signal's 114.0 codes of amplitude are -1 dBFS of 128 codes (114.08), so the measured full scale and the converter's own agree to 0.1 %. An ideal quantiser at -1 dBFS gives 48.9 dB, and one record of 64 samples scatters by about 1 dB about that, so the converter's noise (the comparator's 0.02 LSB and kT/C's 0.005 LSB against the quantisation's 0.29 LSB) does not show at this length.
+
+The fixed seeds repeat the figure exactly. An earlier run of the bench at tt, with a netlist of the same core written by a scratch copy of brusar/cosim.py, gave sndr_db = 48.6459 and the same 64 codes as the run above. tests/test_fft_bench.py runs the deck's noise sources around a stand-in for sar8 twice with one seed and once with another, and holds the first two waveforms equal and the third different.

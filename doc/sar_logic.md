@@ -69,17 +69,17 @@ The gate that makes CMP_CLK from CLK and the step's enable has no gating check i
 
 ## At transistor level at 1.2 V
 
-The kit has no Liberty at 1.2 V, so the block's timing at the chip's supply is checked at transistor level. The sar_logic bench (`python3 -m brusar.benches sar_logic`, a command bench of signoff/sar8.toml on the extracted sar_logic, drivers and cdac cells) runs the block at 9 MHz at tt, ss and ff. The drivers and both arrays load DP and DN, and the top plates are held at VDD/2. CMP_CLK carries 30 fF for the comparator's clock input, and each pin 10 fF. After two edges of reset, CMP follows the bits of 14 words (0, 255, 127, 128, 0x55, 0xAA, 31, 32, 63, 64, 191, 192, 223 and 224), each decision 5 ns after CLK falls in its step. The deck uses Gear integration. With the trapezoidal rule a flip-flop of the routed block followed its input while CLK was low in one run, although the same cell alone held its state.
+The kit has no Liberty at 1.2 V, so the block's timing at the chip's supply is checked at transistor level. The sar_logic bench (`python3 -m brusar.benches sar_logic`, a command bench of signoff/sar8.toml on the extracted sar_logic, drivers and cdac cells) runs the block at 9 MHz at tt, ss and ff. The drivers and both arrays load DP and DN, and the top plates are held at VDD/2. CMP_CLK carries 30 fF for the comparator's clock input, and each pin 10 fF. After two edges of reset, CMP follows the bits of six words (0, 255, 127, 128, 0x55 and 0xAA), which move every bit both ways and cross the major carry, each decision 5 ns after CLK falls in its step. The bench converted 14 words until the converter's conversion bench came, which converts the other major carries on both sides with this block at transistor level in the converter and checks Table 1 at every step (the converter's notes); they were taken out here to keep CI inside its budget. The deck uses Gear integration. With the trapezoidal rule a flip-flop of the routed block followed its input while CLK was low in one run, although the same cell alone held its state.
 
 | Figure | What it measures |
 |---|---|
-| table1_errors | steps in which SAMPLE, the DAC outputs, EOC or DOUT (read at the end of CLK high) or CMP_CLK (read at the end of CLK low) differ from Table 1, over reset, the 14 conversions and the step 0 that delivers the last word; a node between 20 % and 80 % of VDD counts as a difference |
+| table1_errors | steps in which SAMPLE, the DAC outputs, EOC or DOUT (read at the end of CLK high) or CMP_CLK (read at the end of CLK low) differ from Table 1, over reset, the six conversions and the step 0 that delivers the last word; a node between 20 % and 80 % of VDD counts as a difference |
 | clk_to_dac_ns | the latest 50 % crossing of any DAC output after a rising CLK edge, from CLK's own 50 % crossing |
 | dac_hold_glitch_v | the largest excursion of any DAC output from its held rail from 5 ns before to 20 ns after every edge from step 0 to step 1 |
 | cmp_clk_glitch_v | the largest rise of CMP_CLK above its floor while CLK is high, after it has fallen under a tenth of VDD at each rising edge |
-| logic_current_ua | the block's mean VDD current over the 14 conversions, at 1 MS/s |
+| logic_current_ua | the block's mean VDD current over the six conversions, at 1 MS/s |
 
-From `signoff sim signoff/sar8.toml sar_logic` on the extracted cells, which took 12 min 13 s of wall time and 35 core-minutes for the three corners:
+From `signoff sim signoff/sar8.toml sar_logic` on the extracted cells with the six words, which took 35 min 19 s of wall time and 44 core-minutes for the three corners beside about fifteen other simulations on the machine:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -87,7 +87,9 @@ From `signoff sim signoff/sar8.toml sar_logic` on the extracted cells, which too
 | clk_to_dac_ns | 3.86 | 5.31 | 2.79 | 10 |
 | dac_hold_glitch_v | 0.0051 | 0.0044 | 0.0058 | 0.12 |
 | cmp_clk_glitch_v | 0.0057 | 0.0054 | 0.0065 | 0.12 |
-| logic_current_ua | 12.26 | 11.60 | 12.84 | |
+| logic_current_ua | 12.19 | 11.54 | 12.78 | |
+
+With the 14 words the same bench gave the same clk_to_dac, glitches and Table 1 at each corner, and a logic current of 12.26, 11.60 and 12.84 uA (12 min 13 s and 35 core-minutes on an otherwise idle machine).
 
 The latest DAC edge is DP[6]'s at every corner. The step budget first estimated 4 ns for the register at ss. The extracted block takes 5.31 ns, of which about a third is the clock tree's three buffer levels, so the register's share of CLK high is 10 ns, the same as the block's SDC gives it. The drivers settle in 2.21 ns at ss (switches notes), and together they take 7.5 of the 55.6 ns. A variant with stronger cells (dfxtp_4, buf_16 and clkbuf_16, under a 4 ns budget in the SDC) reached 2.83 against 3.36 ns on the routed schematic at ss with two words, and drew 9.0 against 5.8 uA, and it still missed 4 ns at ss_n40C_1v28 in OpenSTA (6.22 ns); it is not kept.
 
@@ -96,10 +98,10 @@ The latest DAC edge is DP[6]'s at every corner. The step budget first estimated 
 clk_to_dac_ns and logic_current_ua were compared once with OpenSTA on the same routed block at the kit's typical Liberty corner, tt_025C_1v80. The bench ran on the extracted cells at tt with VDD at 1.8 V and 25 C (`signoff sim signoff/sar8.toml sar_logic --corner tt --at vdd=1.8 --at temp=25`, 13 min 28 s).
 
 - The latest DAC edge: the bench gives 1.219 ns on DP[6]. OpenSTA, with the SDC's loads and its 5 % late derate and the flow's own parasitics, gives DP[6] as the latest output at 1.25 ns from CLK's edge through the clock tree, sar[6]'s flip-flop and its buffer (`openroad -no_init -exit scripts/logic_sta.tcl`).
-- The supply current: the bench gives 19.10 uA at 9 MHz over its 14 words. The block's sign-off computes 0.0345 mW at tt_025C_1v80 from the Verilog bench's activity with extracted parasitics (power_mw in runs/signoff.csv), which is 19.17 uA from 1.8 V.
+- The supply current: the bench, then with its 14 words, gives 19.10 uA at 9 MHz. The block's sign-off computes 0.0345 mW at tt_025C_1v80 from the Verilog bench's activity with extracted parasitics (power_mw in runs/signoff.csv), which is 19.17 uA from 1.8 V.
 
 At 1.2 V the current falls to 12.26 uA at tt, 0.64 of its 1.8 V value, close to the 0.67 that C V f gives for the supply ratio alone.
 
 ### Planted fault
 
-tests/faults/dac_bit7_gated.patch makes DAC bit 7 the OR of SAMPLE and register bit 7 (and DN[7] its complement). At the edge from step 0 to step 1, SAMPLE falls as the register's bit 7 rises, and the OR could drop for a moment while the sampling switches open. On the routed block it does not. The two flip-flops share the clock tree and switch within a gate delay of each other, and the DAC outputs moved by no more than 2.2 mV around that edge after extraction, less than without the patch. The fault is caught in reset instead, where SAMPLE and the register are both low, so the OR puts 0 on DAC bit 7 where Table 1's reset state needs mid-scale. The block's Verilog bench fails on it (the fault entry of signoff/sar_logic.toml, fails = "bench", which CI runs), and so does the row table1_errors of signoff/sar8.toml. The entry of signoff/sar8.toml rebuilds the block in a copy and runs the logic bench at the three corners, which took about 30 minutes in `signoff run signoff/sar8.toml --only faults`, so it is marked for releases only. In that run the patched, extracted block gave table1_errors of 2 at tt, ss and ff (DP[7] and DN[7] in the two steps of reset), dac_hold_glitch_v of 1.98, 2.16 and 1.70 mV, and clk_to_dac_ns of 4.85, 6.54 and 3.50 ns (now on DP[7], behind the OR). The race itself is not caught by any row, because it does not appear in this layout.
+tests/faults/dac_bit7_gated.patch makes DAC bit 7 the OR of SAMPLE and register bit 7 (and DN[7] its complement). At the edge from step 0 to step 1, SAMPLE falls as the register's bit 7 rises, and the OR could drop for a moment while the sampling switches open. On the routed block it does not. The two flip-flops share the clock tree and switch within a gate delay of each other, and the DAC outputs moved by no more than 2.2 mV around that edge after extraction, less than without the patch. The fault is caught in reset instead, where SAMPLE and the register are both low, so the OR puts 0 on DAC bit 7 where Table 1's reset state needs mid-scale. The block's Verilog bench fails on it (the fault entry of signoff/sar_logic.toml, fails = "bench", which CI runs), and so does the row table1_errors of signoff/sar8.toml. The entry of signoff/sar8.toml rebuilds the block in a copy and runs the logic bench at the three corners, which took about 30 minutes in `signoff run signoff/sar8.toml --only faults` with the bench's former 14 words, so it is marked for releases only. In that run the patched, extracted block gave table1_errors of 2 at tt, ss and ff (DP[7] and DN[7] in the two steps of reset), dac_hold_glitch_v of 1.98, 2.16 and 1.70 mV, and clk_to_dac_ns of 4.85, 6.54 and 3.50 ns (now on DP[7], behind the OR). The race itself is not caught by any row, because it does not appear in this layout.
