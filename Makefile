@@ -28,8 +28,9 @@ layout: setup logic
 # RTL through Verilator for the benches that simulate the converter's analog core
 logic: setup logic-views cosim
 
+# The flow's own Makefile is not safe to run in parallel, so it runs alone under `make -j`.
 logic-views:
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/sar_logic
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/sar_logic
 	$(PYTHON) -m brusar.cli netlist sar_logic
 	$(PYTHON) -m brusar.cli layout sar_logic
 
