@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from brusar import netlist, sizes, spec
+from brusar.benches import __main__ as registry
 from brusar.sizing import comparator as sizing
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -31,3 +32,16 @@ def wired_netlist(tmp_path_factory):
     text = (REPOSITORY / "cells" / "comparator.spice").read_text()
     path.write_text(netlist.with_wiring(text, sizing.wiring(spec.read(SPEC))))
     return path
+
+
+@pytest.fixture
+def without_netlist(tmp_path, monkeypatch, capsys):
+    """Runs a bench through its registry, as signoff does, with a netlist that does not exist."""
+    def run(bench, header_text):
+        header = tmp_path / "header.spice"
+        header.write_text(header_text)
+        for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", tmp_path / "missing.spice"),
+                            ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "tt")):
+            monkeypatch.setenv(name, str(value))
+        return registry.main([bench]), capsys.readouterr().err
+    return run

@@ -239,14 +239,7 @@ def test_a_missing_column_or_a_garbled_line_fails_naming_the_file(tmp_path):
 
 # REGISTRY
 
-def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(tmp_path, monkeypatch, capsys):
+def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(without_netlist):
     assert registry.BENCHES["conversion"] is bench.conversion
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert registry.main(["conversion"]) == 1
-    assert "conversion: the netlist" in capsys.readouterr().err
+    status, error = without_netlist("conversion", "* header\n")
+    assert status == 1 and "conversion: the netlist" in error

@@ -133,17 +133,10 @@ def test_the_sine_deck_carries_both_noise_sources_and_the_seed(tmp_path):
 
 # REGISTRY
 
-def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(tmp_path, monkeypatch, capsys):
+def test_the_bench_is_registered_and_a_missing_netlist_exits_with_its_name(without_netlist):
     assert registry.BENCHES["fft"] is fft.fft
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert registry.main(["fft"]) == 1
-    assert "fft: the netlist" in capsys.readouterr().err
+    status, error = without_netlist("fft", ".temp 27\n")
+    assert status == 1 and "fft: the netlist" in error
 
 
 # SEEDS

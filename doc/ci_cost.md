@@ -2,7 +2,43 @@
 
 CI must end within 60 minutes on a machine with 8 cores, so its cost is kept in core-minutes as well as in wall time. The wall times below are the step times that .ci/run printed in a clean clone with an empty HOME on an 8-core machine. The tests run with one pytest-xdist worker a core.
 
-## With the top cell and the carries bench
+## With the conversion and FFT benches
+
+The clean-clone run after the conversion and FFT benches came (commit 9f2cbbb, `time .ci/run` with HOME unset, in a fresh clone on this 8-core machine) was green, with SIGNOFF PASS for sar_logic and for sar8.
+
+| Step | Command | Wall on 8 cores |
+|---|---|---|
+| install | apt packages where missing, `make setup` | 10 s |
+| views | `make -j2 tables cells layout logic`: the reduced tables beside the four cells, the logic block through its flow and its RTL through Verilator, the centroid check and the top cell | 227 s |
+| tests | `make test` (639 tests on 8 workers) | 325 s |
+| sign-off | `signoff run signoff/sar_logic.toml`, then `signoff run signoff/sar8.toml` | 2666 s |
+| total | `.ci/run` | 3228 s (53.8 min), 335 core-minutes of user and system time (328.5 and 6.5) |
+
+In the sign-off step the spec check of signoff/sar8.toml took 2418 s and its planted faults 206 s. The run folders' spans were:
+
+| Bench | Processes a corner | Span a corner |
+|---|---|---|
+| conversion | the fit with the logic as its RTL (58 to 68 s), then three transistor-level runs side by side (1711 to 2015 s) | 2061 to 2075 s |
+| fft | its own fit (55 to 66 s), then two records side by side (1300 to 1380 s) | 1384 to 1443 s |
+| sar_logic | one, six words | 885 to 936 s, started 24 minutes into the spec check |
+| comparator_noise | one | 447 to 459 s |
+| switches | three decks | 258 to 435 s |
+
+The figures of both benches equal those of `signoff sim signoff/sar8.toml conversion` and `signoff sim signoff/sar8.toml fft` run alone (the converter's notes), the FFT's to the last digit.
+
+The transistor-level runs are limited by the memory bandwidth of the machine rather than by its cores. A period of the converter with the logic at transistor level takes about 13 s at one thread when it runs alone, and each of these runs, 57 periods at 1 MS/s, took about 2000 s with the other eight of its bench, the FFT's six and, near the end, the logic bench's three beside it, about 35 s a period. Each such ngspice holds 1.3 GB, so the twelve with the logic at transistor level took about 16 GB of the machine's 23.
+
+This run passes the 45 minutes at which the remedy must be chosen before more benches come. Three changes were made on the way to it, and each is in the converter's or the logic's notes:
+
+- The fits of the conversion and FFT benches and the FFT's records hold the logic as its RTL through d_cosim, at about 1 s a period against 13.
+- The logic bench converts six words where it converted 14, since the conversion bench converts the other major carries with the logic at transistor level and checks Table 1 at every step.
+- The tables are built beside the views (`make -j2`), and the flow's own make runs with one job.
+
+The antenna check that came after this run (`python3 -m brusar.antenna signoff/sar8.toml`, a step of its own after the views) took about 11 s for the six cells with four Magic processes at a time, run alone on this machine.
+
+The step to move next is the sign-off's transistor-level work, the conversion bench's three runs a corner. We propose for the review that the run at 1.5 MS/s hold the logic as its RTL, with the delay that the sar_logic bench measures at the same corner, which takes a third of the converter's transistor-level periods out of CI. The other way is a CI machine with more memory bandwidth for each core, since more cores of the same kind would not shorten these runs. On a machine with 2 cores the 335 core-minutes alone would take nearly three hours, so such a machine cannot run this CI within 60 minutes.
+
+## With the top cell and the carries bench, before the conversion and FFT benches
 
 The second clean-clone run (commit 7dfa784, `time .ci/run` with HOME unset, in a fresh clone on this 8-core machine) was green: SIGNOFF PASS for sar_logic, and for sar8 SIGNOFF OPEN on the pending rows sample_rate, supply_current and sndr only.
 
