@@ -10,7 +10,7 @@ REDUCED_TABLES = build/tables/sky130/reduced/built
 # the SAR logic's RTL as a d_cosim model for the converter's benches
 COSIM = build/cosim/sar_logic.so
 
-.PHONY: setup cells layout logic logic-views cosim extract benches tables test verify signoff clean
+.PHONY: setup cells layout logic logic-views cosim extract antenna benches tables test verify signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -46,6 +46,10 @@ $(COSIM): rtl/sar_logic.v
 
 extract: cells layout
 	$(PYTHON) -m brusar.cli extract sar8
+
+# Magic's antenna check with the kit's rules on every cell of the converter's sign-off
+antenna: layout
+	$(PYTHON) -m brusar.antenna signoff/sar8.toml
 
 benches: cells layout logic
 	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic conversion fft; do signoff sim signoff/sar8.toml $$bench || exit 1; done

@@ -7,8 +7,8 @@ create_clock -name CLK -period $period [get_ports CLK]
 # DAC settling that the comparator waits for (DP, DN, SAMPLE) count from its edge at the pin. It is
 # combinational so that its latency is traced through the gate's clock input alone, never through the
 # register that holds the step's enable. That enable changes only while CLK is high and holds the gate
-# shut, and no check here times the margin: OpenSTA infers no gating check on a gate whose clock reaches
-# no register.
+# shut, and no check here times the margin: the sign-off's slack check shows no gating item for this
+# gate at any corner, for a reason not shown.
 create_generated_clock -name CMP_CLK -source [get_ports CLK] -combinational -invert [get_ports CMP_CLK]
 
 set_clock_uncertainty -setup 0.5 [all_clocks]  ;# jitter of the converter's clock source

@@ -110,6 +110,9 @@ def test_count_ones_rejects_missing_or_garbled_samples():
         measure.count_ones([0, math.nan], [0, 1], VDD)
 
 
+BENCH_LEVELS = np.array([-2.0, -1.2, -0.4, 0.4, 1.2, 2.0])
+
+
 def expected_counts(levels, mu, sigma, total):
     return [round(total * special.ndtr((x - mu) / sigma)) for x in levels]
 
@@ -121,6 +124,39 @@ def test_fit_recovers_mu_and_sigma_in_either_order(order):
     mu, sigma = measure.fit_gaussian(levels, ones, [10000] * 6)
     assert mu == pytest.approx(0.85e-3, abs=2e-6)
     assert sigma == pytest.approx(0.27e-3, rel=0.01)
+
+
+# A fit started at 0 V rather than at the levels' mean still finds levels at 5 mV, but from
+# levels at 20 mV it runs off to a sigma far wider than the levels.
+@pytest.mark.parametrize("centre", [5e-3, 20e-3, -20e-3])
+def test_fit_starts_from_levels_far_from_zero(centre):
+    levels = centre + np.arange(-2, 3) * 0.3e-3
+    ones = expected_counts(levels, centre + 0.05e-3, 0.3e-3, 200)
+    mu, sigma = measure.fit_gaussian(levels, ones, [200] * 5)
+    assert mu == pytest.approx(centre + 0.05e-3, abs=0.01e-3)
+    assert sigma == pytest.approx(0.3e-3, rel=0.03)
+
+
+def test_a_level_of_one_decision_fits():
+    levels = BENCH_LEVELS * 0.3e-3 + 0.1e-3
+    totals = [200, 200, 1, 200, 200, 200]
+    ones = [round(n * special.ndtr((x - 0.1e-3) / 0.3e-3)) for x, n in zip(levels, totals)]
+    mu, sigma = measure.fit_gaussian(levels, ones, totals)
+    assert mu == pytest.approx(0.1e-3, abs=0.01e-3)
+    assert sigma == pytest.approx(0.3e-3, rel=0.03)
+    assert measure.sigma_error(levels, ones, totals, mu, sigma) > 0
+
+
+def test_fit_leaves_a_start_at_zero():
+    # The levels' weighted mean comes out as a rounding residue of 5e-20 V, not as 0 V.
+    levels = np.linspace(-1e-3, 1e-3, 6)
+    ones = expected_counts(levels, 0.1e-3, 0.3e-3, 200)
+    mu, sigma = measure.fit_gaussian(levels, ones, [200] * 6)
+    assert mu == pytest.approx(0.1e-3, abs=3e-6)
+    assert sigma == pytest.approx(0.3e-3, rel=0.01)
+    shifted_mu, shifted_sigma = measure.fit_gaussian(levels + 0.1e-6, ones, [200] * 6)
+    assert shifted_mu - 0.1e-6 == pytest.approx(mu, abs=1e-8)
+    assert shifted_sigma == pytest.approx(sigma, rel=1e-3)
 
 
 def test_fit_tells_a_swapped_sense():
@@ -148,9 +184,6 @@ def expected_sigma_error(levels, mu, sigma, total):
     information = np.array([[np.sum(weight), np.sum(weight * z)],
                             [np.sum(weight * z), np.sum(weight * z * z)]]) / sigma ** 2
     return math.sqrt(np.linalg.inv(information)[1, 1])
-
-
-BENCH_LEVELS = np.array([-2.0, -1.2, -0.4, 0.4, 1.2, 2.0])
 
 
 def test_sigma_error_agrees_with_the_expected_information():
@@ -189,6 +222,22 @@ def test_sigma_error_fails_on_garbled_input():
         measure.sigma_error(levels, [0, 3, 27, 30], [30] * 4, math.nan, 0.8e-3)
 
 
+def test_sigma_error_fails_where_the_likelihood_bends_the_wrong_way():
+    # These counts fit a sigma of 0.74 mV; at 2 mV the information is no longer positive definite.
+    levels = [-2e-3, -1e-3, 1e-3, 2e-3]
+    with pytest.raises(MeasureError, match="not curved at the fit"):
+        measure.sigma_error(levels, [0, 3, 27, 30], [30] * 4, 0, 2e-3)
+
+
+# A sigma far below the levels' spacing overflows the information: into nan in every element
+# at 1e-100 V, and into one infinite element beside three finite ones at 6.7e-158 V.
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.parametrize("sigma", [1e-100, 6.7e-158])
+def test_sigma_error_fails_where_the_information_overflows(sigma):
+    with pytest.raises(MeasureError, match="not curved at the fit"):
+        measure.sigma_error([-1e-3, 0, 1e-3], [0, 15, 29], [30] * 3, 0, sigma)
+
+
 # OFFSET SEARCH
 
 def test_trip_point_is_the_middle_of_a_resolved_bracket():
@@ -196,6 +245,10 @@ def test_trip_point_is_the_middle_of_a_resolved_bracket():
     measure.trip_point(1.0e-3, 1.0499e-3, 32e-3, 50e-6)
     with pytest.raises(MeasureError, match="wider than"):
         measure.trip_point(1.0e-3, 1.0501e-3, 32e-3, 50e-6)
+
+
+def test_trip_point_of_a_bracket_closed_on_one_value():
+    assert measure.trip_point(1.0e-3, 1.0e-3, 32e-3, 50e-6) == 1.0e-3
 
 
 def test_trip_point_at_the_end_of_the_range_fails():

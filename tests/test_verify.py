@@ -1,8 +1,10 @@
+import csv
+import re
 from pathlib import Path
 
 import pytest
 
-from brusar import spec, verify
+from brusar import cli, netlist, spec, verify
 from brusar.errors import BrusarError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,3 +90,57 @@ def test_dnl_just_past_the_limit_is_missed():
     judged = verify.judge([("linearity", "dnl_lsb", "ss", 1007, 0.501), ("linearity", "inl_lsb", "ss", 1007, 0.5)],
                           SPEC)
     assert [row[5] for row in judged] == ["MISSED", "met"]
+
+
+# RUNS
+
+def linearity_missed_at_ss(header, schematic, vdd, folder):
+    """The linearity bench without ngspice: DNL just past its limit at ss and at its limit elsewhere."""
+    return {"dnl_lsb": 0.501 if Path(folder).parent.name == "ss" else 0.5, "inl_lsb": 0.3}
+
+
+def linearity_met(header, schematic, vdd, folder):
+    return {"dnl_lsb": 0.5, "inl_lsb": 0.3}
+
+
+def stub_cdac(root, monkeypatch, function):
+    """A root whose cdac schematic is current, and the cdac's one bench replaced by function."""
+    (root / "cells").mkdir()
+    sizes = root / "cells" / "cdac.sizes.toml"
+    sizes.write_text((ROOT / "cells" / "cdac.sizes.toml").read_text())
+    (root / "cells" / "cdac.spice").write_text(netlist.render("cdac", sizes))
+    bench = verify.Bench("linearity", f"{__name__}:{function}", ("dnl_lsb", "inl_lsb"))
+    monkeypatch.setitem(verify.BENCHES, "cdac", [bench])
+
+
+def test_verify_writes_every_row_and_returns_the_misses(tmp_path, monkeypatch):
+    stub_cdac(tmp_path, monkeypatch, "linearity_missed_at_ss")
+    out, missed = verify.verify("cdac", SPEC, tmp_path, jobs_count=1)
+    assert out == tmp_path / "build" / "verify" / "cdac"
+    assert missed == [("linearity", "dnl_lsb", "ss", "", 0.501, "MISSED")]
+
+    with open(out / "results.csv", newline="") as handle:
+        results = list(csv.reader(handle))
+    assert results[0] == ["bench", "figure", "corner", "seed", "value", "verdict"]
+    assert sorted(results[1:]) == sorted([
+        ["linearity", "dnl_lsb", "tt", "", "0.5", "met"], ["linearity", "inl_lsb", "tt", "", "0.3", "met"],
+        ["linearity", "dnl_lsb", "ss", "", "0.501", "MISSED"], ["linearity", "inl_lsb", "ss", "", "0.3", "met"],
+        ["linearity", "dnl_lsb", "ff", "", "0.5", "met"], ["linearity", "inl_lsb", "ff", "", "0.3", "met"]])
+
+    summary = (out / "summary.md").read_text().splitlines()
+    assert "| linearity.dnl_lsb | ss | 1 | 0.501 | 0.501 | MISSED |" in summary
+    assert "| linearity.dnl_lsb | tt | 1 | 0.5 | 0.5 | met |" in summary
+    assert len(summary) == 2 + 6
+
+
+@pytest.mark.parametrize("function, status", [("linearity_missed_at_ss", 1), ("linearity_met", 0)])
+def test_verify_exits_with_the_misses(tmp_path, monkeypatch, capsys, function, status):
+    stub_cdac(tmp_path, monkeypatch, function)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["verify", "cdac", "--spec", str(ROOT / "specs" / "sar8_1v2.toml"), "--jobs", "1"]) == status
+    printed = capsys.readouterr()
+    assert "| linearity.dnl_lsb | ss | 1 |" in printed.out
+    assert "results in build/verify/cdac/results.csv" in printed.out
+    misses = [line for line in printed.err.splitlines() if "misses its limit" in line]
+    assert len(misses) == status
+    assert all(re.fullmatch(r"brusar: linearity.dnl_lsb = 0.501 at ss +misses its limit", line) for line in misses)

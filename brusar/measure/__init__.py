@@ -45,10 +45,3 @@ def crossing(t, v, level, rising, start=-math.inf, stop=math.inf, where="wavefor
         raise MeasureError(f"{where}: does not {sense} through {level:.4g} V between {start:.4g} and {stop:.4g} s")
     i = hits[0]
     return tw[i] + (level - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
-
-
-def value_at(t, v, at, where="waveform"):
-    w = _checked(where, t=t, v=v)
-    if not w["t"][0] <= at <= w["t"][-1]:
-        raise MeasureError(f"{where}: {at:.4g} s lies outside the waveform")
-    return float(np.interp(at, w["t"], w["v"]))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, special
 
-from brusar.measure import MeasureError, _checked, crossing, value_at
+from brusar.measure import MeasureError, _checked, crossing
 
 UNDECIDED = (0.2, 0.8)  # fraction of VDD between which an output is no logic level
 RESET_LEVEL = 0.98  # fraction of VDD that xp and xn must reach before CLK rises
@@ -121,9 +121,12 @@ def fit_gaussian(inputs, ones, totals, where="noise"):
         z = (x - mu * scale) / (math.exp(log_sigma) * scale)
         return -np.sum(k * special.log_ndtr(z) + (n - k) * special.log_ndtr(-z))
 
-    start = [float(np.sum(x * n) / np.sum(n)) / scale, math.log(0.3)]
+    # Give the first simplex a fixed size, a tenth of the span in mu and 0.1 in log sigma. Scipy's
+    # default scales it by the start, and a start at a rounding residue of 0 V then never moves.
+    start = np.array([float(np.sum(x * n) / np.sum(n)) / scale, math.log(0.3)])
+    simplex = start + np.array([[0, 0], [0.1, 0], [0, 0.1]])
     result = optimize.minimize(cost, start, method="Nelder-Mead",
-                               options={"xatol": 1e-7, "fatol": 1e-9, "maxiter": 4000})
+                               options={"initial_simplex": simplex, "xatol": 1e-7, "fatol": 1e-9, "maxiter": 4000})
     if not result.success:
         raise MeasureError(f"{where}: the Gaussian fit does not converge: {result.message}")
     mu, log_sigma = result.x

@@ -11,7 +11,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 | `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
 | `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read and the SAR logic block (`make logic`) whose routed netlist a test simulates, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
 
-Other targets: `make cells` writes the netlists in cells/ from their size tables and the converter's top cell from its template, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/, writes its netlist of kit cells and its layout for the converter, and builds the RTL through Verilator into build/cosim/sar_logic.so, the d_cosim model that the converter's benches simulate in place of the logic's transistors, `make layout` draws every cell into build/layout/, runs the common-centroid check of the CDAC on its GDS and assembles the top cell sar8 around the logic block, `make extract` writes the extracted netlists, `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
+Other targets: `make cells` writes the netlists in cells/ from their size tables and the converter's top cell from its template, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/, writes its netlist of kit cells and its layout for the converter, and builds the RTL through Verilator into build/cosim/sar_logic.so, the d_cosim model that the converter's benches simulate in place of the logic's transistors, `make layout` draws every cell into build/layout/, runs the common-centroid check of the CDAC on its GDS and assembles the top cell sar8 around the logic block, `make extract` writes the extracted netlists, `make antenna` runs Magic's antenna check with the kit's rules on every cell of signoff/sar8.toml (`python3 -m brusar.antenna signoff/sar8.toml` on layouts already drawn), `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
 
 `brusar layout sar8` does the whole of `make layout` in one command: it draws the four cells from their size tables, runs the logic block through its flow, and places and wires them into build/layout/sar8.gds (`--top` takes the cells already in build/layout/). `brusar extract sar8` writes every cell's extracted netlist into build/extracted/ through `signoff extract`. The converter's notes in doc/ give its floorplan and figures.
 

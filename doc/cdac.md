@@ -49,6 +49,8 @@ Each array is 16 x 16 units at a pitch of 4.395 um with a ring of dummy units an
 - Bit lines. Met3 holds only the bottom plates and the buses below the array. Each unit reaches its own met1 track under its column through one via2 and via1 stack, and a met2 sheet on VSS covers the tracks wherever the plates do not. The tracks cross the guard ring on met2 and land on one met3 bus for each group.
 - Dummies. Both plates of every dummy are on VSS, joined by met4 and by via stacks to the guard ring.
 
+Magic's antenna check with the kit's rules passes on the cell (`python3 -m brusar.antenna signoff/sar8.toml`), which here says little, since the cell has no gate. The kit's Magic rules give the MIM top plate (capm) no antenna ratio, so the top plates count only through their met4 wiring, and that in the top cell.
+
 Our layout check, `python3 -m brusar.layout.centroid build/layout/cdac.gds`, reads the units' nets from the GDS and gave, for each array: every bit from 7 to 1 at 0.0000 pitch from the array centre, bit 0 and the terminating unit each at 0.7071 pitch and together at 0.0000, four neighbours for every active unit, and a closed guard ring.
 
 ### Coupling

@@ -102,6 +102,8 @@ A candidate costs 1.28 times the time of its own analyses in core time, and its 
 
 The layout is drawn by a klayout.db script that draws every device, the p+ guard rings tied to VSS around the NMOS rows and the n-well with its n+ tap ring tied to VDD. The right half is a mirror of the left. With an even finger count the input pair is a common-centroid quad of two rows. The four places where a differential pair of nets crosses the centre line (xp/xn, INP/INN, op/on, qp/qn) run one net on met3 and its twin on met2, with a VSS shield beside each crossing, and the op/on crossing is drawn the other way round from xp/xn so that the two small imbalances pull against each other. Each NOR2 gate is drawn as two islands, one for each input, so that op and on reach only their own inverter's gate. The cell is 19.58 um by 39.52 um (774 um2 in `signoff run signoff/sar8.toml`). The netlist that `signoff extract signoff/sar8.toml comparator` writes holds 108.3 fF of coupling capacitors, and in it the mirror nets differ by 0.097 fF (xp/xn), 0.065 fF (op/on), 0.075 fF (INP/INN), 0.036 fF (qp/qn) and nothing (sp/sn, tp/tn).
 
+Magic's antenna check with the kit's rules passes on the cell (`python3 -m brusar.antenna signoff/sar8.toml`, which extracts every cell of the converter from its GDS with scripts/antenna.tcl; `make antenna` runs the same). The input pair's gates sit on the top plates in the converter, whose wires reach the sampling switches' diffusion, so the check of the top cell covers them too (converter notes).
+
 ## Figures after extraction
 
 From `signoff run signoff/sar8.toml` (noise and offset, values from build/signoff/sar8/spec/values.csv and each run's command.log) and `signoff sim signoff/sar8.toml comparator_timing --corner C` (timing), on the netlist that signoff extracts from the layout of the searched comparator. The noise figure is given with the standard error of its fit, and beside it the .noise prediction that the bench makes on the same netlist.
@@ -134,7 +136,7 @@ The first 180 decisions of the 150 run are the 30 run's, decision for decision, 
 
 The three benches are signoff command benches (`python3 -m brusar.benches NAME`) that write their ngspice decks from the templates in benches/. `brusar verify comparator` runs the same code on the schematic.
 
-- comparator_noise: the static case (the tail and the pair at their integration-phase bias, drains held at VDD) gives the input-referred density in .noise, averaged from 1/(20 T_int) to 1/(2 T_int). A trrandom source (type 2) of that density, with 20 steps per integration time, is put in series with INP. The trip point is found with the noise off, and then 30 decisions at each of six levels around it are counted and a Gaussian is fitted by maximum likelihood. Every counted decision follows a set-up decision of one sign, so the latch's hysteresis stays out of the fit. The evaluation lasts 12 integration times (5 ns at least and never more than the 55.5 ns that the SAR gives), and OUTP is read at the end of the following 3 ns reset, so that a decision still open when CLK falls is settled by the SR latch. The converter gives every decision the full 55.5 ns instead, which the bench does not simulate because every trrandom step costs time points.
+- comparator_noise: the static case (the tail and the pair at their integration-phase bias, drains held at VDD) gives the input-referred density in .noise, averaged from 1/(20 T_int) to 1/(2 T_int). A trrandom source (type 2) of that density, with 20 steps per integration time, is put in series with INP. The trip point is found with the noise off, and then 30 decisions at each of six levels around it are counted and a Gaussian is fitted by maximum likelihood. The fit's Nelder-Mead search starts at the levels' weighted mean with a first simplex of fixed size, a tenth of the levels' span in the mean and 0.1 in log sigma. With scipy's default simplex, which scales with the start, levels centred on 0 V gave a mean that was a rounding residue (5e-20 V), the search did not move, and a true trip point of 0.1 mV came out at 3e-20 V with sigma 5 % high (tests/test_measure.py holds that case). After the change the bench gave the same figures at tt on the extracted cell as before it, noise_lsb 0.0231128 and noise_se_lsb 0.0028702 (`signoff sim signoff/sar8.toml comparator_noise --corner tt`), and 0.0354 and 0.0043 LSB on the schematic (`signoff sim signoff/sar8.toml comparator_noise --corner tt --schematic`). Every counted decision follows a set-up decision of one sign, so the latch's hysteresis stays out of the fit. The evaluation lasts 12 integration times (5 ns at least and never more than the 55.5 ns that the SAR gives), and OUTP is read at the end of the following 3 ns reset, so that a decision still open when CLK falls is settled by the SR latch. The converter gives every decision the full 55.5 ns instead, which the bench does not simulate because every trrandom step costs time points.
 - comparator_offset: one mismatch sample per run. The trip point is found by bisection with the noise off, once after a low and once after a high decision, and offset_mv is the absolute value of their middle.
 - comparator_timing: decision_ns is the slower of the two signs at 0.5 LSB, each after a decision of the other sign. kickback_lsb is the largest change of v(INP) - v(INN) over one decision and reset, with each input a floating 2.4 pF node. The search was scored on 2.4 pF, and the drawn array has 4.0 pF a side, so the kickback on the converter's top plates is smaller than the bench's figure.
 

@@ -103,6 +103,8 @@ The cell is 183.33 by 215.64 um. From the bottom up it holds the logic block, th
 
 `signoff run signoff/sar8.toml` checks sar8 with the other cells. On the layout that `brusar layout sar8` draws, DRC (KLayout's deck and Magic's full rules), LVS and extraction pass (`signoff run signoff/sar8.toml --only drc,lvs,pex`, 18 s), and it gives sar8.area_um2 = 39533 against the area row's 60,000 um2. The extracted netlist holds 2085 MOSFETs, 656 MIM units (the two arrays with their dummies, and the switches' bootstrap capacitors) and 6744 parasitic capacitors. Antenna rules are not run by the sign-off.
 
+The sign-off runs no antenna rules on the analog cells, so we run Magic's own with the kit's rules on every cell of signoff/sar8.toml (`python3 -m brusar.antenna signoff/sar8.toml`, or `make antenna`; CI runs it after the views). scripts/antenna.tcl reads a cell's GDS, extracts it and runs Magic's antenna check in its debug mode, which prints each violating gate, and brusar/antenna.py names the net of each and fails on any violation, on a missing GDS, on a Magic that does not finish and on any line of Magic's output that it does not know. Every cell passes, sar8 with it. Magic's extraction of sar8 warns four times that the VREFP and VREFN labels each sit on two met1 pieces that the top cell does not join, at the pins on either side; they are joined through the drivers' rails inside that cell, as LVS finds. A probe with every limit of a scratch copy of the technology file divided by 1000 ranked the nets of sar8 by their share of the limit: the logic block's CMP on metal3 at 0.51, its SAMPLE on metal3 at 0.44, CLK on metal4 at 0.39, and the top plates on metal4 at 0.05, whose wires reach the sampling switches' diffusion. The check's tests (tests/test_antenna.py) draw a gate on a 200 um met1 wire, ratio 1926 against 400, which fails, and the same with a 4 um2 diode, which passes.
+
 Besides the units and its bit lines, the extracted TOPP carries 172.1 fF of wiring capacitance in the top cell against 160.9 fF in the cdac cell alone (sums of the capacitors on that net in build/extracted/sar8.spice and build/extracted/cdac.spice). The top's own 11.2 fF are mostly 4.9 fF more to VSS, 1.9 fF to VINP and 1.2 fF more to TOPN. The gates of the comparator's input pair and the switch's junction add more, which the wiring sums leave out.
 
 ## The logic as its RTL

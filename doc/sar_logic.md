@@ -63,9 +63,9 @@ CMP_CLK is a forwarded clock, generated on its own output port from CLK, and CMP
 | ss_n40C_1v28 | 5.22 | 2.32 |
 | ss_100C_1v40 | 7.62 | 1.12 |
 
-The slacks are figures of that run in the clean-clone CI at the commit that added the block (report.json of the run). The worst setup path ends at DP[6] against the block's 10 ns share of CLK high (scripts/logic_sta.tcl at tt_025C_1v80 and, with CORNER=ss_n40C_1v28, at the slowest corner).
+The slacks are figures of that run in the clean-clone CI at the commit that added the block (report.json of the run). Besides the block's own antenna check in that sign-off, Magic's antenna rules of the kit pass on the routed block's GDS in our own check, `python3 -m brusar.antenna signoff/sar8.toml` (the converter's notes, Sign-off of the top cell). The worst setup path ends at DP[6] against the block's 10 ns share of CLK high (scripts/logic_sta.tcl at tt_025C_1v80 and, with CORNER=ss_n40C_1v28, at the slowest corner).
 
-The gate that makes CMP_CLK from CLK and the step's enable has no gating check in the block's sign-off. OpenSTA infers a clock-gating check only where the gated clock reaches a register, and CMP_CLK leaves at a port. The enable changes only while CLK is high, one register delay after CLK rises, and the gate is shut then. The converter's sign-off holds the gate's output instead: the row cmp_clk_glitch bounds any pulse on CMP_CLK while CLK is high at the transistor level (see below), and the pending list carries the missing check as a fault of the tool.
+The gate that makes CMP_CLK from CLK and the step's enable, a NOR whose A input sits on a leaf of the CLK tree and whose B input comes from the inverted enable, has no gating item in the slack check of `signoff run signoff/sar_logic.toml` at any of the block's corners. We have not shown why OpenSTA infers none for it. The enable changes only while CLK is high, one register delay after CLK rises, and the gate is shut then. The converter's sign-off holds the gate's output instead: the row cmp_clk_glitch bounds any pulse on CMP_CLK while CLK is high at the transistor level (see below), and the pending list carries the missing check as a fault of the tool.
 
 ## At transistor level at 1.2 V
 
@@ -92,6 +92,19 @@ From `signoff sim signoff/sar8.toml sar_logic` on the extracted cells with the s
 With the 14 words the same bench gave the same clk_to_dac, glitches and Table 1 at each corner, and a logic current of 12.26, 11.60 and 12.84 uA (12 min 13 s and 35 core-minutes on an otherwise idle machine).
 
 The latest DAC edge is DP[6]'s at every corner. The step budget first estimated 4 ns for the register at ss. The extracted block takes 5.31 ns, of which about a third is the clock tree's three buffer levels, so the register's share of CLK high is 10 ns, the same as the block's SDC gives it. The drivers settle in 2.21 ns at ss (switches notes), and together they take 7.5 of the 55.6 ns. A variant with stronger cells (dfxtp_4, buf_16 and clkbuf_16, under a 4 ns budget in the SDC) reached 2.83 against 3.36 ns on the routed schematic at ss with two words, and drew 9.0 against 5.8 uA, and it still missed 4 ns at ss_n40C_1v28 in OpenSTA (6.22 ns); it is not kept.
+
+### At the slow, cold crossing
+
+The register is slowest at ss, -40 C and 1.14 V, which is not one of the locked corners. There `signoff sim signoff/sar8.toml sar_logic --corner ss --at temp=-40 --at vdd=1.14` gives clk_to_dac_ns = 20.86, past the row's 10 ns, with table1_errors 0, dac_hold_glitch_v 0.0027, cmp_clk_glitch_v 0.0042 and logic_current_ua 11.32 (24 min 55 s beside other simulations). The row clk_to_dac is missed at this crossing by 10.86 ns, and it is not lowered. Whether the step still closes there is a sum of the shares that the benches measure at the same crossing:
+
+| Share of a step | At ss, -40 C, 1.14 V | Run |
+|---|---|---|
+| register, CLK to the last DAC output | 20.86 ns (DP[6]) | the sar_logic bench, above |
+| drivers and bottom plates to 0.25 LSB | 4.59 ns (bit 4) | `signoff sim signoff/sar8.toml switches --corner ss --at temp=-40 --at vdd=1.14` |
+| both, while CLK is high | 25.45 ns | against 55.6 ns at 1 MS/s and 37.0 ns at 1.5 MS/s |
+| comparator decision at 0.5 LSB, while CLK is low | 10.73 ns | `signoff sim signoff/sar8.toml comparator_timing --corner ss --at temp=-40` (comparator notes) |
+
+The step closes at both rates, with 30.1 ns to spare at 1 MS/s and 11.6 ns at 1.5 MS/s while CLK is high, and 44.8 and 26.3 ns while it is low. The top plates follow the bottom plates through the arrays with no settling of their own, so the drivers' figure is the array's. The conversion bench has not been run at this crossing, so no conversion shows it there, and the sampling switch's tracking at 1.5 MS/s there (0.108 LSB at 1 MS/s, switches notes) is not measured.
 
 ### Second calculations
 

@@ -66,6 +66,8 @@ Both cells are drawn by klayout.db scripts (brusar/layout/bootswitch.py and brus
 
 `signoff run signoff/sar8.toml` passes DRC, LVS and PEX for both cells. It gives 751.8 um2 for bootswitch and 1221.3 um2 for drivers.
 
+Magic's antenna check with the kit's rules passes on both cells (`python3 -m brusar.antenna signoff/sar8.toml`).
+
 ## Bench
 
 The switches bench (`python3 -m brusar.benches switches`, a command bench on the extracted bootswitch, drivers and cdac cells) runs three decks at each corner, each with its own folder:
