@@ -129,7 +129,8 @@ def main(argv=None):
             print((out / "summary.md").read_text(), end="")
             print(f"results in {out / 'results.csv'}")
             for bench, name, corner, seed, value, verdict in missed:
-                print(f"brusar: {bench}.{name} = {value:.4g} at {corner} {seed} misses its limit", file=sys.stderr)
+                at = " ".join(str(part) for part in (corner, seed) if part not in ("", None))
+                print(f"brusar: {bench}.{name} = {value:.4g} at {at} misses its limit", file=sys.stderr)
             return 1 if missed else 0
     except BrusarError as error:
         print(f"brusar: {error}", file=sys.stderr)

@@ -1,5 +1,4 @@
 import csv
-import re
 from pathlib import Path
 
 import pytest
@@ -143,4 +142,4 @@ def test_verify_exits_with_the_misses(tmp_path, monkeypatch, capsys, function, s
     assert "results in build/verify/cdac/results.csv" in printed.out
     misses = [line for line in printed.err.splitlines() if "misses its limit" in line]
     assert len(misses) == status
-    assert all(re.fullmatch(r"brusar: linearity.dnl_lsb = 0.501 at ss +misses its limit", line) for line in misses)
+    assert all(line == "brusar: linearity.dnl_lsb = 0.501 at ss misses its limit" for line in misses)

@@ -34,7 +34,7 @@ This run passes the 45 minutes at which the remedy must be chosen before more be
 - The logic bench converts six words where it converted 14, since the conversion bench converts the other major carries with the logic at transistor level and checks Table 1 at every step.
 - The tables are built beside the views (`make -j2`), and the flow's own make runs with one job.
 
-The antenna check that came after this run (`python3 -m brusar.antenna signoff/sar8.toml`, a step of its own after the views) took about 11 s for the six cells with four Magic processes at a time, run alone on this machine.
+The antenna check that came after this run (`python3 -m brusar.antenna signoff/sar8.toml`, a step of its own after the views) took about 11 s for the six cells with four Magic processes at a time, run alone on this machine. The next clean-clone run, with it and the fourth review's repairs (commit e6d846b, `time .ci/run` with HOME unset), was green in 3029 s (50.5 min) and 317 core-minutes: install 8 s, views 196 s, antenna 8 s, tests 315 s (683 tests), sign-off 2502 s, of which the spec check took 2249 s and the planted faults 211 s.
 
 The step to move next is the sign-off's transistor-level work, the conversion bench's three runs a corner. We propose for the review that the run at 1.5 MS/s hold the logic as its RTL, with the delay that the sar_logic bench measures at the same corner, which takes a third of the converter's transistor-level periods out of CI. The other way is a CI machine with more memory bandwidth for each core, since more cores of the same kind would not shorten these runs. On a machine with 2 cores the 335 core-minutes alone would take nearly three hours, so such a machine cannot run this CI within 60 minutes.
 

@@ -227,4 +227,6 @@ From `signoff sim signoff/sar8.toml fft` on the extracted cells, 27 min 34 s of 
 
 The sine fit agrees with the FFT to the last printed digit at each corner, as it must for a coherent record. The signal's 114.0 codes of amplitude are -1 dBFS of 128 codes (114.08), so the measured full scale and the converter's own agree to 0.1 %. An ideal quantiser at -1 dBFS gives 48.9 dB, and one record of 64 samples scatters by about 1 dB about that, so the converter's noise (the comparator's 0.02 LSB and kT/C's 0.005 LSB against the quantisation's 0.29 LSB) does not show at this length.
 
-The fixed seeds repeat the figure exactly. An earlier run of the bench at tt, with a netlist of the same core written by a scratch copy of brusar/cosim.py, gave sndr_db = 48.6459 and the same 64 codes as the run above. tests/test_fft_bench.py runs the deck's noise sources around a stand-in for sar8 twice with one seed and once with another, and holds the first two waveforms equal and the third different.
+The same record at tt was also run once outside sign-off with the logic at transistor level in both records (the bench's function fft with transistors=True, with the same fit, seeds and noise; 2 h 38 min of wall time beside other runs, most of it at the lowest priority). It gave sndr_db = 47.998 dB against 48.646 dB with the RTL, sfdr_db 58.14 against 56.84 dB, and 8 of the 64 codes one code apart. We have not traced what moves those decisions; the logic's switching on the supplies and the top plates is the difference between the two runs. Its fit gave the same full scale and centre as the bench's. The difference, 0.65 dB, is inside the scatter of one record of 64 samples, and both lie 3 dB or more above the 45 dB row.
+
+The fixed seeds repeat the figure exactly. An earlier run of the bench at tt, with a netlist of the same core written by a scratch copy of brusar/cosim.py, gave sndr_db = 48.6459 and the same 64 codes as the run above, and the clean-clone CI run at commit 9f2cbbb printed the same sndr_db at tt, ss and ff. tests/test_fft_bench.py runs the deck's noise sources around a stand-in for sar8 twice with one seed and once with another, and holds the first two waveforms equal and the third different.
