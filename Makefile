@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)  # pytest workers, each with its own run folders and one thread a ngspice
 CELLS = comparator cdac bootswitch drivers
-VERIFIED = comparator cdac  # the cells that brusar verify has benches for
+VERIFIED = comparator cdac sar8  # the cells that brusar verify has benches for
 
 # the tests read the reduced grid at tt (and at ss for the switch's on-resistance), and the comparator's hand
 # sizing and offset estimate read it at every corner of the spec file; a change of the kit table or the sweep
@@ -29,7 +29,7 @@ layout: setup logic
 logic: setup logic-views cosim
 
 # The flow's own Makefile is not safe to run in parallel, so it runs alone under `make -j`.
-logic-views:
+logic-views: setup
 	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/sar_logic
 	$(PYTHON) -m brusar.cli netlist sar_logic
 	$(PYTHON) -m brusar.cli layout sar_logic
@@ -54,7 +54,8 @@ antenna: layout
 benches: cells layout logic
 	for bench in comparator_noise comparator_offset comparator_timing linearity switches sar_logic conversion fft; do signoff sim signoff/sar8.toml $$bench || exit 1; done
 
-$(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml
+# setup is order-only: it must come first under make -j, and it does not make the tables stale
+$(REDUCED_TABLES): brusar/kits/sky130.toml brusar/tables.py specs/sar8_1v2.toml | setup
 	$(PYTHON) -m brusar.cli tables --grid reduced
 	touch $@
 
@@ -63,7 +64,8 @@ tables: setup $(REDUCED_TABLES)
 test: setup tables logic
 	$(PYTHON) -m pytest -n $(JOBS)
 
-verify: cells
+# the converter's benches simulate the logic's netlist of kit cells and its RTL model, which make logic writes
+verify: cells logic
 	for cell in $(VERIFIED); do $(PYTHON) -m brusar.cli verify $$cell || exit 1; done
 
 signoff: cells layout logic

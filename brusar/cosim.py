@@ -8,6 +8,7 @@ from brusar.errors import BrusarError
 LIBRARY = Path("build/cosim/sar_logic.so")
 REPOSITORY = Path(__file__).resolve().parents[1]
 LOGIC = "xlogic_"  # every net inside the extracted logic block starts so
+SUBCIRCUIT = "sar_logic"  # the logic block in the schematic, one instance of it
 
 # PINS
 # the logic's nets in sar8, in the port order of sar_logic.v with each vector MSB first
@@ -102,8 +103,9 @@ def _rtl(nets, vdd, delay, simulation):
 def core(netlist, out, vdd, delay, library):
     """Write NETLIST to OUT with the logic of .subckt sar8 replaced by its RTL through d_cosim.
 
-    The logic's devices are those with a node named xlogic_*. A capacitor left with a node
-    that no other device or port touches goes too, since it would make the matrix singular.
+    The logic is, in the extracted netlist, every device with a node named xlogic_*, and in the
+    schematic the instance of the subcircuit sar_logic. A capacitor left with a node that no other
+    device or port touches goes too, since it would make the matrix singular.
     """
     netlist, out = Path(netlist), Path(out)
     if delay <= 0:
@@ -127,9 +129,11 @@ def core(netlist, out, vdd, delay, library):
     # sort its devices
     devices = {index: _nodes(words[index], f"{netlist}, line {statements[index][0]}")
                for index in range(begin + 1, end) if words[index] and words[index][0][0] not in "*."}
-    logic = {index for index, nodes in devices.items() if any(node.lower().startswith(LOGIC) for node in nodes)}
+    logic = {index for index, nodes in devices.items() if any(node.lower().startswith(LOGIC) for node in nodes)
+             or (words[index][0][0].lower() == "x" and _positional(words[index])[-1].lower() == SUBCIRCUIT)}
     if not logic:
-        raise CosimError(f"{netlist}: .subckt sar8 has no device on a node named {LOGIC}*, so no logic to replace")
+        raise CosimError(f"{netlist}: .subckt sar8 has no device on a node named {LOGIC}* and no instance of "
+                         f"{SUBCIRCUIT}, so no logic to replace")
     ports = _positional(words[begin])[2:]
     # the nets that a port or a kept device other than a capacitor touches, as the netlist spells them
     touched = {node.lower(): node for index, nodes in devices.items()

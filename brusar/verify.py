@@ -1,16 +1,22 @@
 import csv
 import importlib
 import os
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from brusar import netlist, ngspice
-from brusar.errors import BrusarError
+from brusar import logic, netlist, ngspice
+from brusar.spec import Bound
+from brusar.errors import BrusarError, load_toml
 
 OFFSET_SAMPLES = 40
 LINEARITY_SAMPLES = 40
 FIRST_SEED = 1001
+FFT_SAMPLES = 512  # the converter's FFT here; sign-off takes 64
+TOP = "sar8"
+# the converter's sign-off configuration, whose [[spec]] rows of our own are judged here beside the spec file's
+CONFIG = Path("signoff/sar8.toml")
+PARTS = ("comparator", "cdac", "bootswitch", "drivers")  # the top's cells with size tables; the logic has none
 
 
 @dataclass(frozen=True)
@@ -19,6 +25,9 @@ class Bench:
     function: str  # module:function, taking (header, netlist, vdd, folder)
     figures: tuple  # every figure that the bench must return
     samples: int = 0
+    processes: int = 1  # the ngspice runs that the bench keeps going at once
+    corner: bool = False  # the function takes the corner's name as corner=
+    options: tuple = ()  # further keyword arguments of the function, as (name, value) pairs
 
 
 BENCHES = {
@@ -30,6 +39,16 @@ BENCHES = {
     "cdac": [
         Bench("linearity", "brusar.benches.linearity:linearity_bench", ("dnl_lsb", "inl_lsb"), LINEARITY_SAMPLES),
     ],
+    # the FFT's fit, then its eight records of 64 samples side by side; the conversion bench's fit with
+    # the logic as its RTL, then three runs with the logic at transistor level, whose flip-flops need the
+    # register pace on the schematic (brusar/benches/conversion.py)
+    TOP: [
+        Bench("fft", "brusar.benches.fft:fft", ("sndr_db", "sfdr_db", "enob"), processes=8, corner=True,
+              options=(("samples", FFT_SAMPLES),)),
+        Bench("conversion", "brusar.benches.conversion:conversion",
+              ("sample_rate_msps", "supply_current_ua", "reference_current_ua", "dnl_lsb_top", "inl_lsb_top",
+               "carry_errors", "table1_errors"), processes=3, corner=True, options=(("register_pace", True),)),
+    ],
 }
 
 
@@ -40,6 +59,7 @@ class Job:
     seed: int | None
     netlist: Path
     folder: Path
+    workers: int = 1  # the ngspice runs that a bench of several may keep going, as share() allots them
 
 
 def _run(job):
@@ -47,7 +67,13 @@ def _run(job):
     header = job.folder / "header.spice"
     header.write_text(ngspice.header(job.corner, job.seed))
     module, function = job.bench.function.split(":")
-    figures = getattr(importlib.import_module(module), function)(header, job.netlist, job.corner.vdd, job.folder)
+    options = dict(job.bench.options)
+    if job.bench.corner:
+        options["corner"] = job.corner.name
+    if job.bench.processes > 1:
+        options["workers"] = job.workers
+    figures = getattr(importlib.import_module(module), function)(header, job.netlist, job.corner.vdd, job.folder,
+                                                                 **options)
     return rows(job, figures)
 
 
@@ -59,28 +85,83 @@ def rows(job, figures):
     return [(job.bench.name, name, job.corner.name, job.seed or "", value) for name, value in figures.items()]
 
 
+def _written(cell, root):
+    """The cell's netlist in cells/, which must be the one that its template and size table give."""
+    path = root / "cells" / f"{cell}.spice"
+    sizes = None if cell == TOP else root / "cells" / f"{cell}.sizes.toml"
+    if not path.is_file():
+        raise BrusarError(f"{path} does not exist; run brusar netlist {cell}")
+    if path.read_text() != netlist.render(cell, sizes):
+        given = "its template" if sizes is None else "its size table"
+        raise BrusarError(f"{path} is not the one that {given} gives; run brusar netlist {cell}")
+    return path
+
+
+def schematic(cell, root, out):
+    """The netlist that the cell's benches simulate.
+
+    For the converter it is a file in OUT that includes its cells' netlists, the kit's cell netlists
+    and the logic's netlist of kit cells, and holds .subckt sar8 itself, where the benches that
+    replace the logic by its RTL look for it.
+    """
+    if cell != TOP:
+        return _written(cell, root)
+    parts = [_written(part, root) for part in PARTS]
+    top = _written(TOP, root)
+    logic_netlist = root / logic.SPICE
+    if not logic_netlist.is_file():
+        raise BrusarError(f"{logic_netlist} does not exist; make logic writes the logic's netlist of kit cells")
+    kit = logic.kit_spice()
+    if not kit.is_file():
+        raise BrusarError(f"{kit}: the kit's cell netlists are missing")
+    lines = [f"* the converter's schematic for brusar verify, written by brusar/verify.py from {TOP}.spice "
+             "and its cells", f'.include "{kit}"']
+    lines += [f'.include "{path.resolve()}"' for path in [*parts, logic_netlist]]
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{TOP}.schematic.spice"
+    path.write_text("\n".join(lines) + "\n\n" + top.read_text())
+    return path
+
+
 def jobs(cell, spec, root, out):
     if cell not in BENCHES:
         raise BrusarError(f"no benches for cell {cell!r}; known cells are {sorted(BENCHES)}")
-    schematic = root / "cells" / f"{cell}.spice"
-    if schematic.read_text() != netlist.render(cell, root / "cells" / f"{cell}.sizes.toml"):
-        raise BrusarError(f"{schematic} is not the one that its size table gives; run brusar netlist {cell}")
+    simulated = schematic(cell, root, out)
     found = []
     for bench in BENCHES[cell]:
         for corner in spec.corners:
             seeds = [FIRST_SEED + sample for sample in range(bench.samples)] or [None]
             for seed in seeds:
                 folder = out / bench.name / corner.name / (f"seed{seed}" if seed else "nominal")
-                found.append(Job(bench, corner, seed, schematic, folder))
+                found.append(Job(bench, corner, seed, simulated, folder))
     return found
 
 
-def judge(rows, spec):
-    """Each row against its limit and target, one by one."""
+def own_rows(path):
+    """The rows of our own in a sign-off configuration: each [[spec]] entry, as a bound on its figure."""
+    table = load_toml(path, "the sign-off configuration")
+    bounds = []
+    for number, entry in enumerate(table.get("spec", []), 1):
+        where = f"{path}: [[spec]] {entry.get('name', number)}"
+        figure = entry.get("figure")
+        if not isinstance(figure, str) or "." not in figure:
+            raise BrusarError(f"{where}: figure = {figure!r} is not BENCH.NAME")
+        for key in ("min", "max"):
+            value = entry.get(key)
+            if value is not None and (not isinstance(value, (int, float)) or isinstance(value, bool)):
+                raise BrusarError(f"{where}: {key} = {value!r} is not a number")
+        if entry.get("min") is None and entry.get("max") is None:
+            raise BrusarError(f"{where}: neither min nor max is given")
+        bounds.append(Bound(entry.get("name", figure), figure, entry.get("min"), entry.get("max")))
+    return bounds
+
+
+def judge(rows, spec, own=()):
+    """Each row against its limit and target, one by one; a row of our own stands where the spec has no limit."""
     judged = []
     for bench, name, corner, seed, value in rows:
         figure = f"{bench}.{name}"
-        limit = next((bound for bound in spec.limits.values() if bound.figure == figure), None)
+        limit = next((bound for bound in [*spec.limits.values(), *own] if bound.figure == figure), None)
         target = next((bound for bound in spec.targets.values() if bound.figure == figure), None)
         if limit is None:
             verdict = "no limit"
@@ -108,14 +189,45 @@ def summary(judged):
     return "\n".join(lines) + "\n"
 
 
+def share(todo, cores, run=_run):
+    """Run the jobs in their order, each once its ngspice processes fit beside the ones running.
+
+    A job that would keep more processes going than there are cores waits for all of them and is
+    given as many as there are. After an
+    error no job starts, the running ones finish, and the error is raised.
+    """
+    if cores < 1:
+        raise BrusarError(f"{cores} cores leave no room for a ngspice run")
+    results, waiting, running, free, failure = [None] * len(todo), list(enumerate(todo)), {}, cores, None
+    with ProcessPoolExecutor(max_workers=cores) as pool:
+        while running or (waiting and failure is None):
+            while waiting and failure is None and min(waiting[0][1].bench.processes, cores) <= free:
+                index, job = waiting.pop(0)
+                taken = min(job.bench.processes, cores)
+                running[pool.submit(run, replace(job, workers=taken))] = (index, taken)
+                free -= taken
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                index, taken = running.pop(future)
+                free += taken
+                try:
+                    results[index] = future.result()
+                except BrusarError as error:
+                    failure = failure or error
+    if failure is not None:
+        raise failure
+    return results
+
+
 def verify(cell, spec, root=".", jobs_count=None):
     root = Path(root)
     out = root / "build" / "verify" / cell
-    todo = jobs(cell, spec, root, out)
-    with ProcessPoolExecutor(max_workers=jobs_count or os.cpu_count()) as pool:
-        rows = [row for found in pool.map(_run, todo) for row in found]
+    # ngspice runs in each job's folder, so the decks name every file by its whole path
+    todo = jobs(cell, spec, root.resolve(), out.resolve())
+    own = own_rows(root / CONFIG)
+    rows = [row for found in share(todo, jobs_count or os.cpu_count()) for row in found]
 
-    judged = judge(rows, spec)
+    judged = judge(rows, spec, own)
     with open(out / "results.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["bench", "figure", "corner", "seed", "value", "verdict"])

@@ -87,6 +87,33 @@ def test_breakpoints_pace_every_decision_and_nothing_else(rate):
             assert np.diff(inside) == pytest.approx(bench.PACE)
 
 
+@pytest.mark.parametrize("rate", bench.RATES)
+def test_the_register_pace_covers_every_rise_of_clk_and_adds_nothing_else(rate):
+    clock_period = bench.period(rate)
+    edges = bench.rising_edges(logic.RESET_STEPS + 9 * 2 + 1, clock_period)
+    plain = np.array(bench.pace(edges, clock_period))
+    times = np.array(bench.pace(edges, clock_period, register=True))
+    assert np.all(np.diff(times) > 0)
+    start, stop = bench.REGISTER_PACED
+    per_edge = round((stop - start) / bench.REGISTER_PACE) + 1
+    assert len(times) == len(plain) + len(edges) * per_edge
+    for edge in edges:
+        inside = times[(times > edge) & (times < edge + 5e-9)]
+        assert inside[0] == pytest.approx(edge + start) and inside[-1] == pytest.approx(edge + stop)
+        assert np.diff(inside) == pytest.approx(bench.REGISTER_PACE)
+        # clear of the end of CLK's rise, whose breakpoint a near one would meet in a step too small
+        assert start - logic.EDGE > 0.05e-9
+    added = times[~np.isin(times, plain)]
+    assert len(added) == len(edges) * per_edge
+
+
+def test_the_deck_carries_the_register_pace_only_when_asked(tmp_path):
+    plain, edges = bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", 1.2, [0.0, 0.1])
+    paced, _ = bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", 1.2, [0.0, 0.1], register_pace=True)
+    first = f"{edges[0] + bench.REGISTER_PACED[0]:.12g} 0"
+    assert first in paced and first not in plain
+
+
 # SYNTHETIC TRANSIENTS
 
 def conversion(vin, weights):

@@ -45,6 +45,24 @@ def test_the_logic_and_its_floating_capacitors_go(tmp_path):
     assert "\n".join(kept) in body
 
 
+def test_in_the_schematic_the_instance_of_the_logic_goes(tmp_path):
+    schematic = Path(__file__).resolve().parents[1] / "cells" / "sar8.spice"
+    out = tmp_path / "cells.spice"
+    assert cosim.core(schematic, out, VDD, DELAY, tmp_path / "sar_logic.so") == cosim.Counts(removed=1, floating=0,
+                                                                                           kept=5)
+    body = out.read_text().splitlines()
+    assert not [line for line in body if line.startswith("Xlogic ")]
+    assert "Xcmp cmp_clk topp topn cmp cmp_n VDD VSS comparator" in body
+    assert [line for line in body if line.startswith("X")] == [
+        line for line in schematic.read_text().splitlines() if line.startswith("X") and not line.startswith("Xlogic ")]
+
+
+def test_an_instance_of_another_subcircuit_is_not_the_logic(tmp_path):
+    text = SMALL.read_text().replace("xlogic_", "xcore_").replace(" cmp VSS core\n", " cmp VSS sar_logic2\n")
+    with pytest.raises(CosimError, match="no device on a node named xlogic_.* and no instance of sar_logic"):
+        _surgery(tmp_path, text)
+
+
 def test_other_subcircuits_and_includes_stay(tmp_path):
     netlist = SMALL.read_text().replace("\n.subckt core ", '\n.include "models.spice"\n.subckt core ')
     _, text = _surgery(tmp_path, netlist)

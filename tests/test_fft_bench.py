@@ -72,6 +72,15 @@ def test_the_comparator_noise_sits_in_series_with_the_p_gates_only(tmp_path):
     assert text[source + 1] == ".ends sar8"
 
 
+def test_in_the_schematic_the_noise_sits_in_series_with_the_comparator_s_p_input(tmp_path):
+    schematic = Path(__file__).resolve().parents[1] / "cells" / "sar8.spice"
+    out = tmp_path / "noisy.spice"
+    assert fft.noisy(schematic, out, 2e-4, 1 / 9e6, 55e-9) == 1
+    text = out.read_text().splitlines()
+    assert "Xcmp cmp_clk topp_noisy topn cmp cmp_n VDD VSS comparator" in text
+    assert "Xdac topp topn" in "\n".join(text) and "Xswp sample VINP topp VDD VSS bootswitch" in text
+
+
 def test_a_core_with_no_gate_on_the_top_plate_fails(tmp_path):
     core = tmp_path / "core.spice"
     core.write_text(CORE.replace(" topp xcmp_tail", " topx xcmp_tail").replace("X5 xcmp_tail topp", "X5 xcmp_tail t"))

@@ -1,4 +1,8 @@
 import csv
+import importlib
+import inspect
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -108,6 +112,8 @@ def stub_cdac(root, monkeypatch, function):
     sizes = root / "cells" / "cdac.sizes.toml"
     sizes.write_text((ROOT / "cells" / "cdac.sizes.toml").read_text())
     (root / "cells" / "cdac.spice").write_text(netlist.render("cdac", sizes))
+    (root / "signoff").mkdir()
+    (root / "signoff" / "sar8.toml").write_text((ROOT / "signoff" / "sar8.toml").read_text())
     bench = verify.Bench("linearity", f"{__name__}:{function}", ("dnl_lsb", "inl_lsb"))
     monkeypatch.setitem(verify.BENCHES, "cdac", [bench])
 
@@ -143,3 +149,192 @@ def test_verify_exits_with_the_misses(tmp_path, monkeypatch, capsys, function, s
     misses = [line for line in printed.err.splitlines() if "misses its limit" in line]
     assert len(misses) == status
     assert all(line == "brusar: linearity.dnl_lsb = 0.501 at ss misses its limit" for line in misses)
+
+
+# THE CONVERTER
+
+def test_the_converter_runs_an_fft_of_512_samples_and_the_conversions_at_every_corner(tmp_path):
+    found = verify.jobs("sar8", SPEC, ROOT, tmp_path)
+    assert [(job.bench.name, job.corner.name) for job in found] == [
+        ("fft", "tt"), ("fft", "ss"), ("fft", "ff"), ("conversion", "tt"), ("conversion", "ss"), ("conversion", "ff")]
+    fft_bench = found[0].bench
+    assert dict(fft_bench.options) == {"samples": 512} and fft_bench.corner and fft_bench.processes == 8
+    conversion_bench = found[3].bench
+    assert dict(conversion_bench.options) == {"register_pace": True} and conversion_bench.processes == 3
+    assert {job.seed for job in found} == {None}
+    assert {job.netlist for job in found} == {tmp_path / "sar8.schematic.spice"}
+
+
+def test_the_converter_s_schematic_holds_the_top_and_includes_every_cell(tmp_path):
+    path = verify.schematic("sar8", ROOT, tmp_path)
+    text = path.read_text()
+    for part in ("comparator", "cdac", "bootswitch", "drivers"):
+        assert f'.include "{ROOT / "cells" / part}.spice"' in text
+    assert f'.include "{ROOT / "build" / "sar_logic" / "sar_logic.spice"}"' in text
+    assert "sky130_fd_sc_hd.spice" in text.splitlines()[1]
+    assert text.endswith((ROOT / "cells" / "sar8.spice").read_text())
+
+
+def copied_cells(root):
+    (root / "cells").mkdir()
+    for path in (ROOT / "cells").iterdir():
+        (root / "cells" / path.name).write_text(path.read_text())
+
+
+def test_a_converter_without_the_logic_s_netlist_names_make_logic(tmp_path):
+    copied_cells(tmp_path)
+    with pytest.raises(BrusarError, match=r"build/sar_logic/sar_logic\.spice does not exist; make logic writes"):
+        verify.jobs("sar8", SPEC, tmp_path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("stale, given", [("sar8", "its template"), ("drivers", "its size table")])
+def test_a_stale_top_or_cell_of_the_converter_fails(tmp_path, stale, given):
+    copied_cells(tmp_path)
+    (tmp_path / "cells" / f"{stale}.spice").write_text("* stale\n")
+    with pytest.raises(BrusarError, match=rf"cells/{stale}\.spice is not the one that {given} gives"):
+        verify.jobs("sar8", SPEC, tmp_path, tmp_path / "out")
+
+
+def test_a_missing_cell_of_the_converter_fails(tmp_path):
+    copied_cells(tmp_path)
+    (tmp_path / "cells" / "bootswitch.spice").unlink()
+    with pytest.raises(BrusarError, match=r"cells/bootswitch\.spice does not exist; run brusar netlist bootswitch"):
+        verify.jobs("sar8", SPEC, tmp_path, tmp_path / "out")
+
+
+def test_the_corner_the_options_and_the_workers_reach_the_bench(tmp_path):
+    bench = verify.Bench("fft", f"{__name__}:echo", ("samples",), processes=8, corner=True,
+                         options=(("samples", 512),))
+    job = verify.Job(bench, SPEC.corners[1], None, tmp_path / "sar8.spice", tmp_path / "run", workers=5)
+    assert verify._run(job) == [("fft", "samples", SPEC.corners[1].name, "", 512),
+                                ("fft", "corner", SPEC.corners[1].name, "", SPEC.corners[1].name),
+                                ("fft", "workers", SPEC.corners[1].name, "", 5)]
+
+
+def echo(header, schematic, vdd, folder, samples, corner, workers):
+    return {"samples": samples, "corner": corner, "workers": workers}
+
+
+# SHARING THE CORES
+# The jobs run in threads here, so that they can count each other; the runs in brusar verify are processes.
+
+class Counter:
+    def __init__(self, meet=0):
+        self.lock = threading.Lock()
+        self.running = self.most = 0
+        self.started = []
+        self.workers = []
+        self.meeting = threading.Barrier(meet) if meet else None
+
+    def __call__(self, job):
+        with self.lock:
+            self.workers.append(job.workers)
+            self.running += job.bench.processes
+            self.most = max(self.most, self.running)
+            self.started.append(job.folder.name)
+        if self.meeting is not None and job.folder.name in ("a", "b"):
+            self.meeting.wait(timeout=10)  # a and b must run at once
+        if job.folder.name == "bad":
+            with self.lock:
+                self.running -= job.bench.processes
+            raise BrusarError("bad job")
+        with self.lock:
+            self.running -= job.bench.processes
+        return job.folder.name
+
+
+def weighed(tmp_path, *pairs):
+    return [verify.Job(verify.Bench("b", "none:none", (), processes=weight), SPEC.corners[0], None, tmp_path,
+                       tmp_path / name) for name, weight in pairs]
+
+
+@pytest.fixture
+def threads(monkeypatch):
+    monkeypatch.setattr(verify, "ProcessPoolExecutor", ThreadPoolExecutor)
+
+
+def test_two_jobs_that_just_fit_run_at_once(tmp_path, threads):
+    counter = Counter(meet=2)
+    assert verify.share(weighed(tmp_path, ("a", 3), ("b", 3)), 6, counter) == ["a", "b"]
+    assert counter.most == 6
+
+
+def test_a_job_one_process_past_the_free_cores_waits(tmp_path, threads):
+    counter = Counter()
+    assert verify.share(weighed(tmp_path, ("c", 3), ("d", 3), ("e", 3)), 5, counter) == ["c", "d", "e"]
+    assert counter.most == 3
+
+
+def test_a_job_larger_than_the_machine_runs_alone(tmp_path, threads):
+    counter = Counter()
+    assert verify.share(weighed(tmp_path, ("c", 8), ("d", 1)), 4, counter) == ["c", "d"]
+    assert counter.most == 8
+    assert counter.workers == [4, 1]
+
+
+def test_after_an_error_no_job_starts_and_the_error_is_raised(tmp_path, threads):
+    counter = Counter()
+    with pytest.raises(BrusarError, match="bad job"):
+        verify.share(weighed(tmp_path, ("bad", 2), ("c", 2)), 2, counter)
+    assert counter.started == ["bad"]
+
+
+def test_no_cores_is_refused(tmp_path):
+    with pytest.raises(BrusarError, match="0 cores leave no room"):
+        verify.share(weighed(tmp_path, ("c", 1)), 0)
+
+
+# ROWS OF OUR OWN
+
+OWN = verify.own_rows(ROOT / "signoff" / "sar8.toml")
+
+
+def test_a_row_of_our_own_judges_a_figure_that_the_spec_has_no_limit_for():
+    rows = [("conversion", "table1_errors", "ff", "", 2), ("conversion", "table1_errors", "tt", "", 0),
+            ("conversion", "carry_errors", "ss", "", 1)]
+    assert [row[5] for row in verify.judge(rows, SPEC, OWN)] == ["MISSED", "met", "MISSED"]
+    assert [row[5] for row in verify.judge(rows, SPEC)] == ["no limit"] * 3
+
+
+def test_a_lower_bound_of_our_own_just_past_it_is_missed():
+    rows = [("switches", "sample_sfdr_db", "tt", "", 54.99), ("switches", "sample_sfdr_db", "ss", "", 55)]
+    assert [row[5] for row in verify.judge(rows, SPEC, OWN)] == ["MISSED", "met"]
+
+
+def test_the_spec_s_limit_comes_before_a_row_of_our_own():
+    own = [verify.Bound("loose", "comparator_noise.noise_lsb", None, 1.0)]
+    assert verdicts([("comparator_noise", "noise_lsb", "ss", "", 0.4)]) == ["MISSED, off target"]
+    assert [row[5] for row in verify.judge([("comparator_noise", "noise_lsb", "ss", "", 0.4)], SPEC, own)] == [
+        "MISSED, off target"]
+
+
+def test_the_configuration_s_rows_are_read_with_their_bounds():
+    found = {bound.figure: (bound.min, bound.max) for bound in OWN}
+    assert found["conversion.table1_errors"] == (None, 0)
+    assert found["switches.sample_sfdr_db"] == (55, None)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = 'x'\nmax = 1\n", r"\[\[spec\]\] x: figure = None is not BENCH\.NAME"),
+    ("[[spec]]\nname = 'x'\nfigure = 'a.b'\nmax = 'one'\n", r"\[\[spec\]\] x: max = 'one' is not a number"),
+    ("[[spec]]\nname = 'x'\nfigure = 'a.b'\n", r"\[\[spec\]\] x: neither min nor max is given"),
+    ("[[spec]\n", r"sar8\.toml: not valid TOML"),
+])
+def test_a_garbled_configuration_names_the_file_and_the_row(tmp_path, text, message):
+    path = tmp_path / "sar8.toml"
+    path.write_text(text)
+    with pytest.raises(BrusarError, match=message):
+        verify.own_rows(path)
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(BrusarError, match=r"nothing\.toml: the sign-off configuration not found"):
+        verify.own_rows(tmp_path / "nothing.toml")
+
+
+def test_the_converter_s_bench_functions_take_every_option_that_verify_passes():
+    for bench in verify.BENCHES["sar8"]:
+        module, function = bench.function.split(":")
+        taken = inspect.signature(getattr(importlib.import_module(module), function)).parameters
+        passed = [*dict(bench.options), "corner", "workers"]
+        assert [name for name in passed if name not in taken] == [], bench.name

@@ -34,6 +34,12 @@ MAX_STEP = 3e-9
 # The window starts clear of CLK's own breakpoints, which a near one would meet in a step too small.
 PACE = 0.25e-9
 PACED = (0.5e-9, 10e-9)   # after CLK falls
+# On the schematic, whose kit cells carry no wiring and no junction capacitance, the same damping took a
+# flip-flop of the logic: stepped at about 0.1 ns through CLK's rise, its slave latch kept the old state.
+# With the register pace a breakpoint every 0.1 ns from 0.3 to 3 ns after each rise of CLK holds the steps
+# there short; the window starts clear of CLK's own breakpoint at the end of its 0.2 ns edge.
+REGISTER_PACE = 0.1e-9
+REGISTER_PACED = (0.3e-9, 3e-9)   # after CLK rises
 WAVE = "conversion.txt"
 CORE = "sar8_core.spice"
 MODELS = DECKS / "models.toml"
@@ -69,25 +75,30 @@ def difference(values, edges, clock_period):
     return points
 
 
-def pace(edges, clock_period):
-    """Breakpoints through the comparator's decision in steps 1 to 8 of every conversion."""
+def pace(edges, clock_period, register=False):
+    """Breakpoints through the comparator's decision in steps 1 to 8 of every conversion, and with register,
+    through the register's update after every rise of CLK."""
     count = (len(edges) - RESET_STEPS - 1) // STEPS
     times = [0.0]
     for number in range(count):
         for step in range(1, STEPS):
             fall = edges[RESET_STEPS + STEPS * number + step] + clock_period / 2
             times += [fall + PACED[0] + k * PACE for k in range(round((PACED[1] - PACED[0]) / PACE) + 1)]
-    return times
+    if register:
+        start, stop = REGISTER_PACED
+        times += [edge + start + k * REGISTER_PACE for edge in edges
+                  for k in range(round((stop - start) / REGISTER_PACE) + 1)]
+    return sorted(times)
 
 
-def deck(header, netlist, vdd, values, rate=RATES[0], max_step=MAX_STEP, sine=None):
+def deck(header, netlist, vdd, values, rate=RATES[0], max_step=MAX_STEP, sine=None, register_pace=False):
     """The deck and its rising edges: one conversion for each of values, stepped, or of a sine with its noise."""
     clock_period = period(rate)
     edges = rising_edges(RESET_STEPS + STEPS * len(values) + 1, clock_period)
     points = difference(values, edges, clock_period)
     # each side moves by half the difference about VDD/2
     sides = [[(f"{time:.9g}", f"{vdd / 2 + sign * volts / 2:.9g}") for time, volts in points] for sign in (1, -1)]
-    breaks = [(f"{time:.12g}", "0") for time in pace(edges, clock_period)]
+    breaks = [(f"{time:.12g}", "0") for time in pace(edges, clock_period, register_pace)]
     text = render("conversion.sp", header=header, netlist=netlist, dout=logic.DOUT, pins=[*logic.DOUT, "eoc", "comp"],
                   pin_load=logic.PIN_LOAD, vinp=sides[0], vinn=sides[1], sine=sine, pace=breaks, first_rise=edges[0],
                   edge=EDGE, high=clock_period / 2 - EDGE, period=clock_period,
@@ -177,9 +188,9 @@ def load(path, edges, inputs, vdd, rate=RATES[0], corner=""):
     return read(wave, edges, inputs, vdd, rate, where=f"{path} at corner {corner or 'none'}")
 
 
-def transient(header, netlist, vdd, folder, name, inputs, rate=RATES[0], corner=""):
+def transient(header, netlist, vdd, folder, name, inputs, rate=RATES[0], corner="", register_pace=False):
     folder = Path(folder)
-    text, edges = deck(header, netlist, vdd, inputs, rate)
+    text, edges = deck(header, netlist, vdd, inputs, rate, register_pace=register_pace)
     ngspice.run(text, folder, name, corner)
     return load(folder / WAVE, edges, inputs, vdd, rate, corner)
 
@@ -282,7 +293,10 @@ def judge(found, fit_run, runs, vdd, corner=""):
     return figures, lines
 
 
-def conversion(header_path, netlist_path, vdd, folder, corner=""):
+def conversion(header_path, netlist_path, vdd, folder, corner="", register_pace=False, workers=None):
+    """The converter's figures; register_pace paces the register's update in the transistor-level runs,
+    which the schematic needs (brusar verify sar8). Those runs go side by side, workers of them at a
+    time (all three by default)."""
     header, netlist = _paths(header_path, netlist_path)
     folder = Path(folder)
     lsb = measure.lsb(vdd)
@@ -298,9 +312,10 @@ def conversion(header_path, netlist_path, vdd, folder, corner=""):
 
     # one ngspice each, side by side, each from its own reset and discarded conversion
     planned = plan(found, vdd, corner)
-    with ThreadPoolExecutor(len(planned)) as pool:
+    with ThreadPoolExecutor(workers or len(planned)) as pool:
         runs = list(pool.map(
-            lambda entry: transient(header, netlist, vdd, folder / entry[0], "conversion", entry[2], entry[1], corner),
+            lambda entry: transient(header, netlist, vdd, folder / entry[0], "conversion", entry[2], entry[1], corner,
+                                    register_pace),
             planned))
     figures, lines = judge(found, fit_run, runs, vdd, corner)
     (folder / "conversion.report").write_text("\n".join(lines) + "\n")

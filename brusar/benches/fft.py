@@ -55,6 +55,10 @@ def ktc_sigma(celsius, capacitance=SAMPLING_CAPACITANCE):
 def noisy(core, out, sigma, clock_period, first_rise):
     """The core with the comparator's input-referred noise in series with its P gates, one sample a period.
 
+    The devices that take it are those of sar8 whose third word is topp: in the extracted netlist the
+    transistors with their gate there, and in the schematic the comparator's instance, whose second
+    pin is INP.
+
     A new value takes over a quarter period after each rising edge of CLK, while the comparator is
     in reset, and holds through the next decision. A change on an edge of CLK, whose breakpoints
     lie a rounding error away, stopped ngspice on a time step too small.
@@ -127,9 +131,10 @@ def record(header, core, vdd, folder, count, wave, corner):
     return words[1:]
 
 
-def fft(header_path, netlist_path, vdd, folder, corner="", samples=SAMPLES, transistors=False):
+def fft(header_path, netlist_path, vdd, folder, corner="", samples=SAMPLES, transistors=False, workers=None):
     """sndr_db, sfdr_db and enob of a coherent sine near Nyquist; with transistors, the records hold the
-    logic at transistor level in place of its RTL, for a comparison outside sign-off."""
+    logic at transistor level in place of its RTL, for a comparison outside sign-off. The records run
+    side by side, workers of them at a time (all of them by default)."""
     header, netlist = _paths(header_path, netlist_path)
     folder = Path(folder)
     cycles = spectrum.cycles(samples, where=f"corner {corner or 'none'}")
@@ -159,7 +164,7 @@ def fft(header_path, netlist_path, vdd, folder, corner="", samples=SAMPLES, tran
               first_rise)
         wave = sine(found, vdd, samples, cycles, indices[0], SEEDS[number], celsius)
         jobs.append((place, len(indices), wave))
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(workers or len(jobs)) as pool:
         parts = list(pool.map(lambda job: record(header, job[0] / "sar8_noisy.spice", vdd, job[0], job[1], job[2],
                                                  corner), jobs))
     codes = np.array([code for part in parts for code in part], dtype=float)

@@ -8,7 +8,7 @@ On a fresh machine of the project's kind (Python 3.11, ngspice 45, Magic, Netgen
 
 | Command | What it does |
 |---|---|
-| `make verify` | installs the package and runs `brusar verify` on the comparator and the cdac cell, their benches at tt, ss and ff on the schematics, with 40 mismatch samples for the comparator's offset and the CDAC's linearity (the switches and drivers have no verify command yet; their bench runs in the sign-off) |
+| `make verify` | installs the package, builds the SAR logic (`make logic`), and runs `brusar verify` on the comparator, the cdac cell and the converter sar8, their benches at tt, ss and ff on the schematics: 40 mismatch samples for the comparator's offset and the CDAC's linearity, and for sar8 the conversion bench and an FFT of 512 samples (the switches, drivers and logic have no verify command of their own yet; their benches run in the sign-off) |
 | `make test` | installs the package, builds the reduced gm/ID tables at the spec file's corners that the tests and the comparator's search read and the SAR logic block (`make logic`) whose routed netlist a test simulates, and runs the tests (pytest, with one pytest-xdist worker a core; `make test JOBS=1` runs them one after another) |
 
 Other targets: `make cells` writes the netlists in cells/ from their size tables and the converter's top cell from its template, `make logic` takes the SAR logic (rtl/sar_logic.v) through Yosys and OpenROAD-flow-scripts ($FLOW_HOME) into build/sar_logic/, writes its netlist of kit cells and its layout for the converter, and builds the RTL through Verilator into build/cosim/sar_logic.so, the d_cosim model that the converter's benches simulate in place of the logic's transistors, `make layout` draws every cell into build/layout/, runs the common-centroid check of the CDAC on its GDS and assembles the top cell sar8 around the logic block, `make extract` writes the extracted netlists, `make antenna` runs Magic's antenna check with the kit's rules on every cell of signoff/sar8.toml (`python3 -m brusar.antenna signoff/sar8.toml` on layouts already drawn), `make benches` runs every bench on them at the locked corners, and `make signoff` runs the sign-off.
@@ -18,6 +18,8 @@ Other targets: `make cells` writes the netlists in cells/ from their size tables
 `brusar tables` sweeps nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, nfet_01v8 and pfet_01v8 at the spec file's corners into gm/ID tables under build/tables/, fits Pelgrom coefficients to the kit's mismatch models, and exports each table in the layout of the gm/ID starter kit, which pygmid reads. brusar/lookup.py answers queries on them. `brusar tables accuracy` compares the tables with fresh ngspice runs, `brusar tables benchmark` times them against one process a bias point, and `brusar tables offset` compares the Pelgrom prediction of the comparator's pair with `brusar verify comparator`. The gm/ID tables notes in doc/ give the grid and the figures. The package pygmid (from PyPI) is installed by `make setup` for the test of the export.
 
 `brusar size comparator --spec specs/sar8_1v2.toml --trials 150 --seed 11` sizes the comparator. It prints a hand sizing from brusar/equations.py and the reduced tables, enqueues it as the first trial, and runs an Optuna study with the TPE sampler, one trial after another, in which libngspice keeps each corner's circuits loaded and every candidate is simulated at every corner of the spec file. The study lives in build/sizing/comparator.db, so an interrupted search resumes where it stopped; `--storage` takes any URL of Optuna's RDB storage. It rewrites cells/comparator.sizes.toml, cells/comparator.spice and the sizing record cells/comparator.sizing.toml, which `brusar verify comparator --record` simulates again. The comparator notes in doc/ give the figures. The search needs `make tables` first.
+
+`brusar verify sar8` runs the converter's conversion bench and an FFT of 512 samples on its schematic at tt, ss and ff, with the logic's netlist of kit cells and its RTL model from `make logic`, judges every figure against the spec file's limits and the rows of our own in signoff/sar8.toml, and writes build/verify/sar8/results.csv and summary.md. It shares the machine's cores among its ngspice runs (`--jobs` sets how many), and took 47 minutes on 8 cores. The converter's notes in doc/ give its figures.
 
 `brusar size cdac --spec specs/sar8_1v2.toml --extracted build/extracted/cdac.spice` sizes the CDAC's unit from the spec file and the extracted cell (`make extract` writes it), and rewrites cells/cdac.sizes.toml and cells/cdac.spice. The CDAC notes in doc/ give its figures.
 

@@ -230,3 +230,40 @@ The sine fit agrees with the FFT to the last printed digit at each corner, as it
 The same record at tt was also run once outside sign-off with the logic at transistor level in both records (the bench's function fft with transistors=True, with the same fit, seeds and noise; 2 h 38 min of wall time beside other runs, most of it at the lowest priority). It gave sndr_db = 47.998 dB against 48.646 dB with the RTL, sfdr_db 58.14 against 56.84 dB, and 8 of the 64 codes one code apart. We have not traced what moves those decisions; the logic's switching on the supplies and the top plates is the difference between the two runs. Its fit gave the same full scale and centre as the bench's. The difference, 0.65 dB, is inside the scatter of one record of 64 samples, and both lie 3 dB or more above the 45 dB row.
 
 The fixed seeds repeat the figure exactly. An earlier run of the bench at tt, with a netlist of the same core written by a scratch copy of brusar/cosim.py, gave sndr_db = 48.6459 and the same 64 codes as the run above, and the clean-clone CI run at commit 9f2cbbb printed the same sndr_db at tt, ss and ff. tests/test_fft_bench.py runs the deck's noise sources around a stand-in for sar8 twice with one seed and once with another, and holds the first two waveforms equal and the third different.
+
+## On the schematic: brusar verify sar8
+
+`brusar verify sar8` runs the conversion bench and the FFT bench on the converter's schematic at tt, ss and ff, and `make verify` runs it after the comparator and the cdac cell. The netlist that it simulates is a file that it writes, build/verify/sar8/sar8.schematic.spice: cells/sar8.spice with the four cells' netlists from cells/, the logic's netlist of kit cells that `make logic` writes (build/sar_logic/sar_logic.spice) and the kit's own netlists of those cells. It judges every figure against the spec file's limits and against the rows of our own in signoff/sar8.toml (carry_errors and carry_table1_errors among them), writes build/verify/sar8/results.csv and summary.md, and exits 1 on a miss. brusar/verify.py shares the cores among the runs: a job starts when its ngspice runs fit beside those already going, the FFT at a corner keeps eight going and the conversion bench three, and `--jobs` sets how many cores there are.
+
+- The FFT takes N = 512 and M = 255 (odd and prime to 512, 498.0 kHz at 1 MS/s), in eight records of 64 samples with the seeds 11 to 18, one a record, and the logic as its RTL, as in sign-off.
+- The conversion bench is the one of sign-off, with one change in its three runs at transistor level, the register pace below.
+- In the schematic the comparator's noise sits in series with the comparator instance's INP pin, where the extracted netlist has the gates of its P pair, and brusar/cosim.py takes out the instance of sar_logic in place of the devices on the xlogic_* nets.
+
+From `brusar verify sar8` (47 min 17 s of wall time and 262 core-minutes on 8 cores, with the scratch comparison below running beside it at a lower priority for its first 30 minutes):
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| sndr_db (N = 512) | 48.83 | 48.91 | 48.55 | 45 or more |
+| sfdr_db | 63.72 | 62.25 | 64.05 | |
+| enob | 7.82 | 7.83 | 7.77 | |
+| sndr_fit_db | 48.83 | 48.91 | 48.55 | |
+| sample_rate_msps | 1.5 | 1.5 | 1.5 | 1 or more |
+| supply_current_ua | 7.02 | 6.92 | 7.53 | 40 or less |
+| reference_current_ua | 6.56 | 7.35 | 5.88 | |
+| dnl_lsb_top | 0.0184 | 0.0174 | 0.0194 | |
+| inl_lsb_top | 0.0173 | 0.0167 | 0.0176 | |
+| carry_errors | 0 | 0 | 0 | 0 |
+| table1_errors | 0 | 0 | 0 | 0 |
+| attenuation | 0.99184 | 0.99291 | 0.99044 | |
+| weight7_lsb | 126.96 | 127.10 | 126.78 | |
+| weight0_lsb | 0.9951 | 0.9959 | 0.9939 | |
+
+Every figure with a row meets it. An ideal 8-bit quantiser of a sine at -1 dBFS gives 48.9 dB, and at N = 512 the figure scatters about sqrt(8) times less than the 1 dB of a record of 64, so the schematic's 48.55 to 48.91 dB lie within that scatter of the ideal. SFDR is 4 to 7 dB higher than the 64-sample figures after extraction (Spectrum, above): the FFT of 512 spreads the quantisation error over eight times as many bins, and the view differs too.
+
+The schematic is not the signed-off view, and two figures differ from the extracted converter's by more than the scatter. The supply current is about half the extracted 14.0 to 15.1 uA. The kit's cell netlists give the logic's transistors no drain and source areas and the schematic has no wiring, so the logic, which draws 12.19 uA of the extracted converter's 14.49 uA at tt, switches much less capacitance here. We have not split the difference further. The attenuation is 0.991 to 0.993 against 0.974 to 0.981, because the schematic's top plates carry neither the cells' own wiring nor the top's (Weights against the cdac cell, above), and the weights are larger by the same factor.
+
+### The register pace
+
+The first run of `brusar verify sar8`, without the register pace, gave table1_errors = 2 at ff, both in the run at 1.5 MS/s: in steps 8 and 26 of that run DN[2] stayed at 1 through the step where Table 1 sets it to 0, and every word was right. The other figures equalled those above within 0.2 % (supply and reference current) or exactly (the FFT). A scratch copy of that deck with the flip-flop's nodes written out showed the flip-flop that drives DN[2] holding its output at 1 while its D input had been at 0 for the whole step before, in both steps; ngspice had taken about one time point every 0.1 ns to 0.3 ns through CLK's rise there, against three or four every 0.1 ns at the same edge of the conversion between, where the flip-flop switched. The same deck with a breakpoint every 0.1 ns from 0.27 to 2.97 ns after each rise of CLK, cut to its first 29 steps, gave DN[2] = 0 in both steps and in the one between. It is the damping of a latch's regeneration by Gear steps longer than the latch's time constant, which the pace through the comparator's decision already answers, here in the flip-flop's slave latch, whose nodes on the schematic carry no wiring or junction capacitance.
+
+The conversion bench therefore takes a register pace (brusar/benches/conversion.py): a breakpoint every 0.1 ns from 0.3 to 3 ns after each rise of CLK, clear of CLK's own breakpoint at the end of its 0.2 ns edge. brusar verify sar8 turns it on for the three runs at transistor level. In the scratch runs above a period took about 20 % longer with it, 11.8 s against 9.8 s, each run alone on the machine. Sign-off leaves it off on the extracted converter. A scratch run of the sign-off's 1.5 MS/s deck on the extracted sar8 at ff, with and without the pace side by side (the same five inputs, placed from the schematic's fit, so they converted to 0, 0, 255, 127 and 128), gave the same words, no step off Table 1 in either, readings within 0.0063 LSB and a supply current within 0.7 %, while the 50 % crossings of DP[7], DP[2], DN[2], DN[0] and SAMPLE moved by up to 0.2 ns. A damped latch keeps its old state and so shows as a step off Table 1, which no run of the extracted converter has shown at any corner. The pace would lengthen the sign-off's transistor-level runs, which set CI's wall time (the CI cost notes), by about a fifth.
