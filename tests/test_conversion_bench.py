@@ -42,6 +42,10 @@ def test_the_deck_has_an_edge_for_every_step_at_its_rate_and_the_top_plates_amon
             "i(vrefp)"} <= set(probes)
     saved = re.search(r"^save (.*)$", text, re.M)[1].split()
     assert saved == probes and f"wrdata {bench.WAVE} {' '.join(probes)}" in text
+    # the transient runs one period past the edge of the step 0 that delivers the last word
+    stop = float(re.search(r"^tran \S+ (\S+)$", text, re.M)[1])
+    _, delivered = bench.instants(edges, 1 / clock)
+    assert stop == pytest.approx(edges[-1] + 1 / clock) and stop > delivered[-1]
     # ten pins of 10 fF
     assert len(re.findall(r"^C\w+ \w+ 0 1e-14$", text, re.M)) == 10
 
@@ -112,6 +116,8 @@ def test_the_deck_carries_the_register_pace_only_when_asked(tmp_path):
     paced, _ = bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", 1.2, [0.0, 0.1], register_pace=True)
     first = f"{edges[0] + bench.REGISTER_PACED[0]:.12g} 0"
     assert first in paced and first not in plain
+    # and at 1 MS/s unless told otherwise
+    assert edges[1] - edges[0] == pytest.approx(bench.period(1.0))
 
 
 # SYNTHETIC TRANSIENTS

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from brusar import cli, netlist, spec, verify
+from brusar import cli, netlist, ngspice, spec, verify
 from brusar.errors import BrusarError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,6 +209,16 @@ def test_the_corner_the_options_and_the_workers_reach_the_bench(tmp_path):
     assert verify._run(job) == [("fft", "samples", SPEC.corners[1].name, "", 512),
                                 ("fft", "corner", SPEC.corners[1].name, "", SPEC.corners[1].name),
                                 ("fft", "workers", SPEC.corners[1].name, "", 5)]
+
+
+def test_a_job_runs_again_in_the_folder_of_an_earlier_run(tmp_path):
+    bench = verify.Bench("fft", f"{__name__}:echo", ("samples",), processes=8, corner=True,
+                         options=(("samples", 512),))
+    job = verify.Job(bench, SPEC.corners[0], None, tmp_path / "sar8.spice", tmp_path / "run")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "header.spice").write_text("* from an earlier run\n")
+    assert verify._run(job)[0] == ("fft", "samples", SPEC.corners[0].name, "", 512)
+    assert (tmp_path / "run" / "header.spice").read_text() == ngspice.header(SPEC.corners[0])
 
 
 def echo(header, schematic, vdd, folder, samples, corner, workers):

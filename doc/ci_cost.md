@@ -2,6 +2,33 @@
 
 CI must end within 60 minutes on a machine with 8 cores, so its cost is kept in core-minutes as well as in wall time. The wall times below are the step times that .ci/run printed in a clean clone with an empty HOME on an 8-core machine. The tests run with one pytest-xdist worker a core.
 
+## With brusar verify sar8
+
+The clean-clone run after `brusar verify sar8` came (commit ba9cb57, `time .ci/run` with HOME unset, in a fresh clone on an 8-core machine of the same kind, not the machine of the runs below) was green, with SIGNOFF PASS for sar_logic and for sar8, and gave the converter's figures of the earlier runs to the printed digit (sndr 48.6459, 48.7228 and 48.6173 dB and supply_current 14.4875, 13.9841 and 15.0577 uA at tt, ss and ff, build/signoff/sar8/spec/values.csv). brusar verify is not part of CI; that commit changed the benches only by the register pace, which sign-off leaves off (the converter's notes, section The register pace).
+
+| Step | Command | Wall on 8 cores |
+|---|---|---|
+| install | apt packages where missing, `make setup` | 8 s |
+| views | `make -j2 tables cells layout logic` | 185 s |
+| antenna | `python3 -m brusar.antenna signoff/sar8.toml` | 6 s |
+| tests | `make test` (711 tests on 8 workers) | 273 s |
+| sign-off | `signoff run signoff/sar_logic.toml`, then `signoff run signoff/sar8.toml` | 1993 s |
+| total | `.ci/run` | 2465 s (41.1 min), 244 core-minutes of user and system time (237.1 and 7.0) |
+
+In the sign-off step the spec check of signoff/sar8.toml took 1697 s and its planted faults 256 s. From the first file that each bench's run folders hold to the last, counted from the first file of the spec check:
+
+| Bench | Start | End | Span a corner |
+|---|---|---|---|
+| linearity | 0 s | 189 s | |
+| conversion | 7 s | 1504 s | 1455 to 1497 s |
+| fft | 7 s | 707 s | 670 to 700 s |
+| comparator_noise | 189 s | 710 s | 256 to 267 s |
+| comparator_offset | 456 s | 805 s | |
+| sar_logic | 805 s | 1694 s | 828 to 889 s |
+| switches | 807 s | 1261 s | 226 to 230 s |
+
+The spec check is 327 s shorter than at commit be53792 (2024 s), and the conversion bench's span a corner 1455 to 1497 s against 2061 to 2075 s at commit 9f2cbbb, with the same decks. We did not time the two machines against each other, so we do not know how much of that is the machine. The spec check now ends with the sar_logic bench, which the sign-off started 805 s in, after the benches of the cells, and not with the conversion bench. The run is inside the 45 minutes.
+
 ## With the conversion and FFT benches
 
 The clean-clone run after the conversion and FFT benches came (commit 9f2cbbb, `time .ci/run` with HOME unset, in a fresh clone on this 8-core machine) was green, with SIGNOFF PASS for sar_logic and for sar8.
@@ -36,7 +63,7 @@ This run passes the 45 minutes at which the remedy must be chosen before more be
 
 The antenna check that came after this run (`python3 -m brusar.antenna signoff/sar8.toml`, a step of its own after the views) took about 11 s for the six cells with four Magic processes at a time, run alone on this machine. The next clean-clone run, with it and the fourth review's repairs (commit e6d846b, `time .ci/run` with HOME unset), was green in 3029 s (50.5 min) and 317 core-minutes: install 8 s, views 196 s, antenna 8 s, tests 315 s (683 tests), sign-off 2502 s, of which the spec check took 2249 s and the planted faults 211 s.
 
-The step to move next is the sign-off's transistor-level work, the conversion bench's three runs a corner. We propose for the review that the run at 1.5 MS/s hold the logic as its RTL, with the delay that the sar_logic bench measures at the same corner, which takes a third of the converter's transistor-level periods out of CI. The other way is a CI machine with more memory bandwidth for each core, since more cores of the same kind would not shorten these runs. On a machine with 2 cores the 335 core-minutes alone would take nearly three hours, so such a machine cannot run this CI within 60 minutes.
+Before the run at ba9cb57 above, the step to move next was the sign-off's transistor-level work, the conversion bench's three runs a corner. We proposed for the review that the run at 1.5 MS/s hold the logic as its RTL, with the delay that the sar_logic bench measures at the same corner, which takes a third of the converter's transistor-level periods out of CI. The other way is a CI machine with more memory bandwidth for each core, since more cores of the same kind would not shorten these runs. On a machine with 2 cores the 335 core-minutes alone would take nearly three hours, so such a machine cannot run this CI within 60 minutes.
 
 ## With the top cell and the carries bench, before the conversion and FFT benches
 
