@@ -6,8 +6,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from brusar import logic, netlist, ngspice
-from brusar.spec import Bound
 from brusar.errors import BrusarError, load_toml
+from brusar.spec import Bound
 
 OFFSET_SAMPLES = 40
 LINEARITY_SAMPLES = 40
@@ -193,8 +193,8 @@ def share(todo, cores, run=_run):
     """Run the jobs in their order, each once its ngspice processes fit beside the ones running.
 
     A job that would keep more processes going than there are cores waits for all of them and is
-    given as many as there are. After an
-    error no job starts, the running ones finish, and the error is raised.
+    given as many as there are. After an error no job starts, the running ones finish, and the error
+    is raised.
     """
     if cores < 1:
         raise BrusarError(f"{cores} cores leave no room for a ngspice run")

@@ -35,7 +35,7 @@ MAX_STEP = 3e-9
 PACE = 0.25e-9
 PACED = (0.5e-9, 10e-9)   # after CLK falls
 # On the schematic, whose kit cells carry no wiring and no junction capacitance, the same damping took a
-# flip-flop of the logic: stepped at about 0.1 ns through CLK's rise, its slave latch kept the old state.
+# flip-flop of the logic: stepped at 0.1 to 0.3 ns through CLK's rise, its slave latch kept the old state.
 # With the register pace a breakpoint every 0.1 ns from 0.3 to 3 ns after each rise of CLK holds the steps
 # there short; the window starts clear of CLK's own breakpoint at the end of its 0.2 ns edge.
 REGISTER_PACE = 0.1e-9
