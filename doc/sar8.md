@@ -264,6 +264,6 @@ The schematic is not the signed-off view, and two figures differ from the extrac
 
 ### The register pace
 
-The first run of `brusar verify sar8`, without the register pace, gave table1_errors = 2 at ff, both in the run at 1.5 MS/s: in steps 8 and 26 of that run DN[2] stayed at 1 through the step where Table 1 sets it to 0, and every word was right. The other figures equalled those above within 0.2 % (supply and reference current) or exactly (the FFT). A scratch copy of that deck with the flip-flop's nodes written out showed the flip-flop that drives DN[2] holding its output at 1 while its D input had been at 0 for the whole step before, in both steps; ngspice had taken about one time point every 0.1 ns to 0.3 ns through CLK's rise there, against three or four every 0.1 ns at the same edge of the conversion between, where the flip-flop switched. The same deck with a breakpoint every 0.1 ns from 0.27 to 2.97 ns after each rise of CLK, cut to its first 29 steps, gave DN[2] = 0 in both steps and in the one between. It is the damping of a latch's regeneration by Gear steps longer than the latch's time constant, which the pace through the comparator's decision already answers, here in the flip-flop's slave latch, whose nodes on the schematic carry no wiring or junction capacitance.
+The first run of `brusar verify sar8`, without the register pace, gave table1_errors = 2 at ff, both in the run at 1.5 MS/s: in steps 8 and 26 of that run DN[2] stayed at 1 through the step where Table 1 sets it to 0, and every word was right. Its supply and reference currents differed from those above by up to 1.3 % and its weight_change_lsb by up to 0.0005 LSB, and its other figures, the FFT's among them, were the same. A scratch copy of that deck with the flip-flop's nodes written out showed the flip-flop that drives DN[2] holding its output at 1 while its D input had been at 0 for the whole step before, in both steps; ngspice had taken about one time point every 0.1 ns to 0.3 ns through CLK's rise there, against three or four every 0.1 ns at the same edge of the conversion between, where the flip-flop switched. The same deck with a breakpoint every 0.1 ns from 0.27 to 2.97 ns after each rise of CLK, cut to its first 29 steps, gave DN[2] = 0 in both steps and in the one between. It is the damping of a latch's regeneration by Gear steps longer than the latch's time constant, which the pace through the comparator's decision already answers, here in the flip-flop's slave latch, whose nodes on the schematic carry no wiring or junction capacitance.
 
-The conversion bench therefore takes a register pace (brusar/benches/conversion.py): a breakpoint every 0.1 ns from 0.3 to 3 ns after each rise of CLK, clear of CLK's own breakpoint at the end of its 0.2 ns edge. brusar verify sar8 turns it on for the three runs at transistor level. In the scratch runs above a period took about 20 % longer with it, 11.8 s against 9.8 s, each run alone on the machine. Sign-off leaves it off on the extracted converter. A scratch run of the sign-off's 1.5 MS/s deck on the extracted sar8 at ff, with and without the pace side by side (the same five inputs, placed from the schematic's fit, so they converted to 0, 0, 255, 127 and 128), gave the same words, no step off Table 1 in either, readings within 0.0063 LSB and a supply current within 0.7 %, while the 50 % crossings of DP[7], DP[2], DN[2], DN[0] and SAMPLE moved by up to 0.2 ns. A damped latch keeps its old state and so shows as a step off Table 1, which no run of the extracted converter has shown at any corner. The pace would lengthen the sign-off's transistor-level runs, which set CI's wall time (the CI cost notes), by about a fifth.
+The conversion bench therefore takes a register pace (brusar/benches/conversion.py): a breakpoint every 0.1 ns from 0.3 to 3 ns after each rise of CLK, clear of CLK's own breakpoint at the end of its 0.2 ns edge. brusar verify sar8 turns it on for the three runs at transistor level. In the scratch runs above a period took about 20 % longer with it, 11.8 s against 9.8 s, each run alone on the machine. Sign-off leaves it off on the extracted converter. A scratch run of the sign-off's 1.5 MS/s deck on the extracted sar8 at ff, with and without the pace side by side (the same five inputs, placed from the schematic's fit, so they converted to 0, 0, 255, 127 and 128), gave the same words, no step off Table 1 in either, readings within 0.0063 LSB and a supply current within 0.7 %, while the 50 % crossings of DP[7], DP[2], DN[2], DN[0] and SAMPLE moved by up to 0.2 ns. A damped latch keeps its old state and so shows as a step off Table 1, which no run of the extracted converter has shown at any corner. If it cost there what it cost on the schematic, the pace would lengthen the sign-off's transistor-level runs, which set much of CI's wall time (the CI cost notes), by about a fifth.
