@@ -146,7 +146,7 @@ The noise bench agrees with two independent estimates at tt on the schematic (te
 
 ## Timing in sign-off
 
-The comparator has the 55.6 ns of CLK low in each step to decide, and the SAR register takes the decision at the next rising edge. The step budget gives a decision at 0.5 LSB 10 ns of that phase, twice the design target of 5 ns. The remaining 45.6 ns are the margin. They serve inputs smaller than 0.5 LSB, whose regeneration takes one latch time constant longer (178 ps at ss by the hand sizing) for each factor of e by which they are smaller, and the register's set-up, a fraction of a nanosecond. The row decision_time in signoff/sar8.toml holds decision_ns at 10 ns at tt, ss and ff.
+The comparator decides while CLK is low, from the rise of CMP_CLK, which the SAR logic makes from CLK, and the SAR register takes the decision at the next rising edge of CLK. The step budget gives a decision at 0.5 LSB 10 ns of that phase, twice the design target of 5 ns. What remains of the 55.6 ns is the margin. It serves CMP_CLK's delay after CLK falls, the path from CMP through the logic to the flip-flops and their set-up, and inputs smaller than 0.5 LSB, whose regeneration takes one latch time constant longer (178 ps at ss by the hand sizing) for each factor of e by which they are smaller. The row decision_time in signoff/sar8.toml holds decision_ns at 10 ns at tt, ss and ff.
 
 The row kickback holds kickback_lsb at 0.5 LSB. The top plates float while the comparator decides, so a differential kick that stayed on them would add to the input of the next decision. Half an LSB is the DNL limit, and a kick under it can move a later decision's threshold by no more than the DNL row allows.
 
@@ -155,7 +155,7 @@ The row kickback holds kickback_lsb at 0.5 LSB. The top plates float while the c
 | decision_ns at 0.5 LSB | 3.18 | 4.20 | 2.30 | 10.73 | 2.55 | 10 |
 | kickback_lsb on 2.4 pF | 0.208 | 0.222 | 0.204 | 0.179 | 0.244 | 0.5 |
 
-The three corners are from `signoff sim signoff/sar8.toml comparator_timing`, and the two crossings from `signoff sim signoff/sar8.toml comparator_timing --corner ss --at temp=-40` and `signoff sim signoff/sar8.toml comparator_timing --corner ff --at temp=110 --at vdd=1.14`, all on the extracted comparator. The slow, cold crossing misses the 10 ns of the step budget by 0.73 ns, while it is still decided with 44.9 ns of the low phase to spare. It is not a row, because sign-off's pending list can't hold a row that the specification does not have. It stays on the project's pending list under brusar:crossings with its figure.
+The three corners are from `signoff sim signoff/sar8.toml comparator_timing`, and the two crossings from `signoff sim signoff/sar8.toml comparator_timing --corner ss --at temp=-40` and `signoff sim signoff/sar8.toml comparator_timing --corner ff --at temp=110 --at vdd=1.14`, all on the extracted comparator. The slow, cold crossing misses the 10 ns of the step budget by 0.73 ns. That miss is not a row, because sign-off's pending list can't hold a row that the specification does not have. It stays on the project's pending list under brusar:crossings with its figure. The figure decision_ns is counted from the comparator's own clock, so it leaves out CMP_CLK's delay after CLK falls, which is long at this crossing. A conversion at 1.5 MS/s fails there (SAR logic notes, section At the slow, cold crossing).
 
 ## Offset against the top plate's parasitic budget
 

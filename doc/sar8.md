@@ -76,7 +76,7 @@ One step must close within the 55.6 ns of CLK high at the slow corner (ss, 110 C
 | comparator decision at 0.5 LSB | 4.20 ns | `signoff sim signoff/sar8.toml comparator_timing` | 55.6 ns while CLK is low |
 | input tracking error at the sampling edge, one common delay taken out | 0.044 LSB | `signoff sim signoff/sar8.toml switches` | 111 ns in step 0 |
 
-The margin is large at 1 MS/s, so the sample rate is measured on the whole converter rather than assumed from this table. At 1.5 MS/s CLK is high for 37 ns, and the conversion bench converts there at every corner (section Conversion at transistor level).
+The margin is large at 1 MS/s, so the sample rate is measured on the whole converter rather than assumed from this table. At 1.5 MS/s CLK is high for 37 ns, and the conversion bench converts there at tt, ss and ff (section Conversion at transistor level). A conversion at 1.5 MS/s fails at ss, -40 C and 1.14 V (SAR logic notes, section At the slow, cold crossing).
 
 ## Floorplan
 

@@ -95,7 +95,7 @@ The latest DAC edge is DP[6]'s at every corner. The step budget first estimated 
 
 ### At the slow, cold crossing
 
-The register is slowest at ss, -40 C and 1.14 V, which is not one of the locked corners. There `signoff sim signoff/sar8.toml sar_logic --corner ss --at temp=-40 --at vdd=1.14` gives clk_to_dac_ns = 20.86, past the row's 10 ns, with table1_errors 0, dac_hold_glitch_v 0.0027, cmp_clk_glitch_v 0.0042 and logic_current_ua 11.32 (24 min 55 s beside other simulations). The row clk_to_dac is missed at this crossing by 10.86 ns, and it is not lowered. Whether the step still closes there is a sum of the shares that the benches measure at the same crossing:
+The register is slowest at ss, -40 C and 1.14 V, which is not one of the locked corners. There `signoff sim signoff/sar8.toml sar_logic --corner ss --at temp=-40 --at vdd=1.14` gives clk_to_dac_ns = 20.86, past the row's 10 ns, with table1_errors 0, dac_hold_glitch_v 0.0027, cmp_clk_glitch_v 0.0042 and logic_current_ua 11.32 (24 min 55 s beside other simulations). The row clk_to_dac is missed at this crossing by 10.86 ns, and it is not lowered. The benches give these shares of a step at the same crossing:
 
 | Share of a step | At ss, -40 C, 1.14 V | Run |
 |---|---|---|
@@ -104,7 +104,9 @@ The register is slowest at ss, -40 C and 1.14 V, which is not one of the locked 
 | both, while CLK is high | 25.45 ns | against 55.6 ns at 1 MS/s and 37.0 ns at 1.5 MS/s |
 | comparator decision at 0.5 LSB, while CLK is low | 10.73 ns | `signoff sim signoff/sar8.toml comparator_timing --corner ss --at temp=-40` (comparator notes) |
 
-The step closes at both rates, with 30.1 ns to spare at 1 MS/s and 11.6 ns at 1.5 MS/s while CLK is high, and 44.8 and 26.3 ns while it is low. The top plates follow the bottom plates through the arrays with no settling of their own, so the drivers' figure is the array's. The conversion bench has not been run at this crossing, so no conversion shows it there, and the sampling switch's tracking at 1.5 MS/s there (0.108 LSB at 1 MS/s, switches notes) is not measured.
+The step closes at 1 MS/s. At 1.5 MS/s a conversion at this crossing fails, because CMP_CLK rises late after CLK falls here and the decision reaches the DN flip-flops too late for their set-up. The comparator's figure in the table is counted from its own clock with 5 fF loads, so it leaves out CMP_CLK's delay after CLK falls and the path from CMP to the flip-flops, and the shares do not add up to a step. The top plates follow the bottom plates through the arrays with no settling of their own, so the drivers' figure is the array's.
+
+The conversion bench has not been run at this crossing. Both rates rest on a scratch run of the extracted sar8 with the logic at transistor level, its inputs held at code centres, in which every word was right at 1 MS/s and a word was wrong at 1.5 MS/s. The sampling switch's tracking at 1.5 MS/s there (0.108 LSB at 1 MS/s, switches notes) is not measured.
 
 ### Second calculations
 
